@@ -1,9 +1,10 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: all test generated budget signoff
 
-all: rtl decoder-synth
+all: rtl decoder-synth layout
 
 test:
 	$(PYTHON) -m pytest -q
@@ -61,3 +62,16 @@ build/rtl/tarseq_decoder_synth.v: rtl/tarseq_decoder.sv
 
 build/rtl/tarseq_decoder_synth.vvp: rtl/tarseq_decoder_cosim.sv build/rtl/tarseq_decoder_synth.v
 	$(ICARUS)
+
+# Drawn MSB source array
+
+LAYOUT_GDS := build/gds/tarseq_msb_sources.gds
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS)
+
+# The drawing needs the klayout module, which $(PYTHON_EXE) has
+$(LAYOUT_GDS): layout/tarseq_msb_sources.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/tarseq_msb_sources.py $@

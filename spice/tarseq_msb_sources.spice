@@ -324,70 +324,4 @@ xq62_1 D62 VBN AVSS AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=
 xq62_2 D62 VBN AVSS AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u
 xq62_3 D62 VBN AVSS AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u
 
-* wire loads
-cw_d0 D0 AVSS 15f
-cw_d1 D1 AVSS 15f
-cw_d2 D2 AVSS 15f
-cw_d3 D3 AVSS 15f
-cw_d4 D4 AVSS 15f
-cw_d5 D5 AVSS 15f
-cw_d6 D6 AVSS 15f
-cw_d7 D7 AVSS 15f
-cw_d8 D8 AVSS 15f
-cw_d9 D9 AVSS 15f
-cw_d10 D10 AVSS 15f
-cw_d11 D11 AVSS 15f
-cw_d12 D12 AVSS 15f
-cw_d13 D13 AVSS 15f
-cw_d14 D14 AVSS 15f
-cw_d15 D15 AVSS 15f
-cw_d16 D16 AVSS 15f
-cw_d17 D17 AVSS 15f
-cw_d18 D18 AVSS 15f
-cw_d19 D19 AVSS 15f
-cw_d20 D20 AVSS 15f
-cw_d21 D21 AVSS 15f
-cw_d22 D22 AVSS 15f
-cw_d23 D23 AVSS 15f
-cw_d24 D24 AVSS 15f
-cw_d25 D25 AVSS 15f
-cw_d26 D26 AVSS 15f
-cw_d27 D27 AVSS 15f
-cw_d28 D28 AVSS 15f
-cw_d29 D29 AVSS 15f
-cw_d30 D30 AVSS 15f
-cw_d31 D31 AVSS 15f
-cw_d32 D32 AVSS 15f
-cw_d33 D33 AVSS 15f
-cw_d34 D34 AVSS 15f
-cw_d35 D35 AVSS 15f
-cw_d36 D36 AVSS 15f
-cw_d37 D37 AVSS 15f
-cw_d38 D38 AVSS 15f
-cw_d39 D39 AVSS 15f
-cw_d40 D40 AVSS 15f
-cw_d41 D41 AVSS 15f
-cw_d42 D42 AVSS 15f
-cw_d43 D43 AVSS 15f
-cw_d44 D44 AVSS 15f
-cw_d45 D45 AVSS 15f
-cw_d46 D46 AVSS 15f
-cw_d47 D47 AVSS 15f
-cw_d48 D48 AVSS 15f
-cw_d49 D49 AVSS 15f
-cw_d50 D50 AVSS 15f
-cw_d51 D51 AVSS 15f
-cw_d52 D52 AVSS 15f
-cw_d53 D53 AVSS 15f
-cw_d54 D54 AVSS 15f
-cw_d55 D55 AVSS 15f
-cw_d56 D56 AVSS 15f
-cw_d57 D57 AVSS 15f
-cw_d58 D58 AVSS 15f
-cw_d59 D59 AVSS 15f
-cw_d60 D60 AVSS 15f
-cw_d61 D61 AVSS 15f
-cw_d62 D62 AVSS 15f
-cw_vbn VBN AVSS 100f
-
 .ends tarseq_msb_sources
