@@ -11,9 +11,11 @@ vforce outp_f 0 {vdd - 1.024m * 400}
 vstep outp_s outp_f 0
 vpin outp_s outp 0
 
+* full-scale code
+vcode code 0 1023
+
 .control
 set num_threads=1
-alter vcode dc = 1
 dc vstep 0 0.01 0.01
 let ipin = i(vpin)
 let rout_mohm = 0.01 / (ipin[1] - ipin[0]) / 1e6

@@ -2,24 +2,37 @@
 
 .subckt tarseq_lsb_array SWP0 SWP1 SWP2 SWP3 SWN0 SWN1 SWN2 SWN3 OUTP OUTN VBN VBC AVSS
 
-* Every source is built from the unit quarter so that the 16:1 ratio does not
-* depend on the narrow-width and length terms of the model.
+* Every source is a unit quarter, biased as in the MSB array, so that the
+* weights do not depend on the narrow-width and length terms of the model.
 
-* bit 0, 1 uA, four quarters in series
-xs0_0 S0_1 VBN AVSS AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u  ; unit quarter
-xs0_1 S0_2 VBN S0_1 AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u
-xs0_2 S0_3 VBN S0_2 AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u
-xs0_3 D0 VBN S0_3 AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u
-xc0 T0 VBC D0 AVSS sg13_hv_nmos w=0.75u l=2.4u ng=1 as=0.285p ad=0.285p ps=2.26u pd=2.26u  ; unit cascode density
+* bits 0 and 1, one quarter split eight ways
+* We do not stack quarters in series for the small bits. PSP takes the Coulomb
+* scattering at each device's mean inversion charge, so the triode devices at the
+* foot of a stack run fast and a four-stack carried 3 % too much at slow_cold.
+* The quarter's 4 uA is divided instead between eight equal cascodes: two for
+* bit 0, four for bit 1 and two spares.
+xs01 D01 VBN AVSS AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u  ; unit quarter
+xk0_0 T0 VBC D01 AVSS sg13_hv_nmos w=1u l=6.4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; unit cascode density at 0.5 uA, long for the split's matching
+xk0_1 T0 VBC D01 AVSS sg13_hv_nmos w=1u l=6.4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xk1_0 T1 VBC D01 AVSS sg13_hv_nmos w=1u l=6.4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xk1_1 T1 VBC D01 AVSS sg13_hv_nmos w=1u l=6.4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xk1_2 T1 VBC D01 AVSS sg13_hv_nmos w=1u l=6.4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xk1_3 T1 VBC D01 AVSS sg13_hv_nmos w=1u l=6.4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xkp TP VBC D01 AVSS sg13_hv_nmos w=1u l=6.4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xkn TN VBC D01 AVSS sg13_hv_nmos w=1u l=6.4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xp0 OUTP SWP0 T0 AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u  ; small, little charge to inject
 xn0 OUTN SWN0 T0 AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-
-* bit 1, 2 uA, two quarters in series
-xs1_0 S1_1 VBN AVSS AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u
-xs1_1 D1 VBN S1_1 AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u
-xc1 T1 VBC D1 AVSS sg13_hv_nmos w=0.75u l=1.2u ng=1 as=0.285p ad=0.285p ps=2.26u pd=2.26u  ; unit cascode density
 xp1 OUTP SWP1 T1 AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u  ; small, little charge to inject
 xn1 OUTN SWN1 T1 AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+
+* spare branches
+* Each spare sends 0.5 uA into one output through a diode-connected copy of the
+* switch, which holds its cascode's drain near T0 and T1. Wired straight to the
+* outputs, the spares took 0.5 % from bits 0 and 1 through the cascodes' DIBL.
+* Both outputs get the same constant 0.5 uA, so the differential transfer does
+* not move.
+xdp OUTP OUTP TP AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u  ; as the bit 0 switch
+xdn OUTN OUTN TN AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
 * bit 2, 4 uA, one quarter
 xs2_0 D2 VBN AVSS AVSS sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u
@@ -35,14 +48,15 @@ xp3 OUTP SWP3 T3 AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u 
 xn3 OUTN SWN3 T3 AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * wire loads
-cw_d0 D0 AVSS 5f
-cw_d1 D1 AVSS 5f
+cw_d01 D01 AVSS 10f
 cw_d2 D2 AVSS 5f
 cw_d3 D3 AVSS 5f
 cw_t0 T0 AVSS 3f
 cw_t1 T1 AVSS 3f
 cw_t2 T2 AVSS 3f
 cw_t3 T3 AVSS 3f
+cw_tp TP AVSS 3f
+cw_tn TN AVSS 3f
 cw_outp OUTP AVSS 10f
 cw_outn OUTN AVSS 10f
 cw_vbn VBN AVSS 10f
