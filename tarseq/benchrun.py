@@ -50,8 +50,10 @@ def vector_text(events, pins):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, deck, minutes=60):
-    """Run one deck that writes sweep.raw, and return its vectors."""
+def simulate(folder, name, deck, minutes=60, plots=("sweep",)):
+    """Run one deck that writes PLOT.raw for each plot, and return their vectors.
+
+    A deck of one plot gives its vectors; one of several, a dict by plot name."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -61,9 +63,15 @@ def simulate(folder, name, deck, minutes=60):
     text = log.read_text(errors="replace")
     if status != 0 or "Error" in text or "error:" in text.lower() or "Timestep too small" in text:
         raise BenchError(f"{name}: ngspice failed, see {log}")
-    raw = folder / f"{name}.raw"
-    (folder / "sweep.raw").rename(raw)
-    return rawfile.read(raw)
+    found = {}
+    for plot in plots:
+        raw = folder / f"{name}_{plot}.raw" if len(plots) > 1 else folder / f"{name}.raw"
+        written = folder / f"{plot}.raw"
+        if not written.exists():
+            raise BenchError(f"{name}: ngspice wrote no {written.name}, see {log}")
+        written.rename(raw)
+        found[plot] = rawfile.read(raw)
+    return found if len(plots) > 1 else found[plots[0]]
 
 
 def report(figures):
