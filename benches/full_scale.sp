@@ -26,12 +26,13 @@ bref_drain ref_drain 0 v = (
 + v(xsteer.d48) + v(xsteer.d49) + v(xsteer.d50) + v(xsteer.d51) + v(xsteer.d52) + v(xsteer.d53) + v(xsteer.d54) + v(xsteer.d55) +
 + v(xsteer.d56) + v(xsteer.d57) + v(xsteer.d58) + v(xsteer.d59) + v(xsteer.d60) + v(xsteer.d61) + v(xsteer.d62)
 + ) / 63
-xref ref_drain ref_gate 0 0 sg13_hv_nmos w=1.1u l=3.2u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u  ; unit quarter
+bref_source ref_source 0 v = v(xsteer.avss_array)
+xref ref_drain ref_gate ref_source ref_source sg13_hv_nmos w=1.35u l=3.93u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u  ; unit quarter
 
 .control
 set num_threads=1
 
-save vmp#branch @n.xref.nsg13_hv_nmos[vdss]
+save vmp#branch @n.xref.nsg13_hv_nmos[vdss] v(xsteer.avss_array)
 let unit = 0
 while unit < 63
   set u = "$&unit"
@@ -59,6 +60,9 @@ while bit < 4
   let bit = bit + 1
 end
 
+* drop on the array's AVSS return at code 1023
+let avss_drop_mv = v(xsteer.avss_array)[last] * 1e3
+
 * unit source margin at code 1023, VDS of each unit less the reference's VDsat
 * A unit whose drain cannot be read leaves the count short and fails the run.
 let vdsat = @n.xref.nsg13_hv_nmos[vdss][last]
@@ -72,8 +76,8 @@ while unit < 63
   let drain = v(xsteer.d$u)[last]
   if drain > -1e3
     let units_read = units_read + 1
-    if drain - vdsat < worst
-      let worst = drain - vdsat
+    if drain - v(xsteer.avss_array)[last] - vdsat < worst
+      let worst = drain - v(xsteer.avss_array)[last] - vdsat
     end
   end
   let unit = unit + 1
@@ -84,6 +88,6 @@ else
   echo "Error: only $&units_read of 63 unit drains were read"
 end
 
-print full_scale_ma lsb_weight_error_pct source_margin_v units_read
+print full_scale_ma lsb_weight_error_pct source_margin_v units_read avss_drop_mv
 .endc
 .end

@@ -5,8 +5,8 @@ import math
 import os
 import sys
 
-QUARTER_W = 1.1
-QUARTER_L = 3.2
+QUARTER_W = 1.35
+QUARTER_L = 3.93
 
 # Unit u takes the four sites (x, y), (-y, x), (-x, -y) and (y, -x) about the
 # centre of the 16 x 16 grid. Such a set cancels every linear gradient and the

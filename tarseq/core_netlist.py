@@ -1,6 +1,8 @@
 """Writes spice/tarseq_core.spice, the wiring of the leaf cells (python3 -m tarseq.core_netlist)."""
 
+import importlib.util
 import sys
+from pathlib import Path
 
 UNITS = 63
 LSB_CELLS = 4
@@ -22,13 +24,31 @@ def wrap(words, indent="+ ", width=100):
     return "\n".join(lines)
 
 
+def layout_script():
+    path = Path(__file__).resolve().parent.parent / "layout" / "tarseq_msb_sources.py"
+    spec = importlib.util.spec_from_file_location("tarseq_msb_sources_layout", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def avss_return_ohm():
+    """Lumped AVSS resistance of the drawn array: the shared strap, plus the largest
+    further drop in its grid taken as if every unit saw it."""
+    layout = layout_script()
+    return layout.avss_return_ohm() + layout.avss_grid_mv() * 1e-3 / layout.ARRAY_CURRENT
+
+
 def steering():
     ports = f"{names('SWP', UNITS)} {names('SWN', UNITS)} {names('SWPL', LSB_CELLS)} {names('SWNL', LSB_CELLS)} IREF OUTP OUTN AVDD AVSS"
     lines = [
         "* Bias, MSB sources and switches, LSB array: the static core without loads",
         wrap(f".subckt tarseq_steering {ports}"),
         "xbias IREF VBN VBC AVDD AVSS tarseq_bias",
-        wrap(f"xsources {names('D', UNITS)} VBN AVSS tarseq_msb_sources"),
+        "* The array's sources return through its drawn AVSS metal, which the capacitance-only",
+        "* extraction leaves out; the bias and LSB array return at the AVSS pin.",
+        wrap(f"xsources {names('D', UNITS)} VBN AVSS_ARRAY tarseq_msb_sources"),
+        f"rreturn AVSS_ARRAY AVSS {avss_return_ohm():.4f}",
         wrap(f"xswitches {names('D', UNITS)} {names('SWP', UNITS)} {names('SWN', UNITS)} OUTP OUTN VBC AVSS tarseq_msb_switches"),
         wrap(f"xlsb {names('SWPL', LSB_CELLS)} {names('SWNL', LSB_CELLS)} OUTP OUTN VBN VBC AVSS tarseq_lsb_array"),
         ".ends tarseq_steering",
