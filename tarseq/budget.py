@@ -17,6 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tarseq import core_netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 LSB_PER_UNIT = 16
 UNITS = 63
@@ -26,10 +28,14 @@ QUARTERS = 4
 # Static linearity budget (contributor, INL, DNL) in LSB
 ALLOCATION = [
     ("MSB unit errors left after AFPS", 0.45, 0.60),
-    ("LSB array errors and the 16:1 ratio", 0.15, 0.15),
+    ("LSB array errors and the 16:1 ratio", 0.14, 0.14),
+    ("AVSS drop of the drawn array", 0.01, 0.01),
     ("Drift from 27 C with the table fixed", 0.10, 0.0),
     ("Finite output resistance", 0.05, 0.0),
 ]
+
+# LSB array sources in quarters: (weight in LSB, quarters), bits 0 and 1 sharing one
+LSB_SOURCES = [(3, 1), (4, 1), (8, 2)]
 
 CORNERS = {
     "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", temp=27, vdd=3.3),
@@ -162,6 +168,43 @@ def scale_for(target_lsb, gm_id, width, length, mismatch):
     return high
 
 
+def lsb_array_sigma_lsb(gm_id, width, length, mismatch):
+    """Sigma of the 15 LSB steps at a carry from their quarters alone (the split cascodes of
+    bits 0 and 1 add their own share, which this leaves out)."""
+    quarter = quarter_sigma(gm_id, width, length, mismatch)
+    return float(np.sqrt(sum((weight * quarter / np.sqrt(count)) ** 2 for weight, count in LSB_SOURCES)))
+
+
+def avss_drop_lsb(gm_id):
+    """Carry error of the drawn array's AVSS drop, which the bias and LSB array do not see."""
+    layout = core_netlist.layout_script()
+    drop = core_netlist.avss_return_ohm() * layout.ARRAY_CURRENT
+    return drop, LSB_PER_UNIT * gm_id * drop
+
+
+def worst_dnl_lsb(unit_sigma, lsb_sigma, trials=2000, seed=13):
+    """Median over trials of the worst carry DNL over SAMPLES samples, in LSB.
+
+    Each sample draws its 63 unit errors and one error of the LSB array, which every
+    carry sees, so the worst carry is the worst unit less that common error."""
+    rng = np.random.default_rng(seed)
+    units = unit_sigma * rng.standard_normal((trials, SAMPLES, UNITS))
+    common = lsb_sigma * rng.standard_normal((trials, SAMPLES, 1))
+    return float(np.median(np.abs(units - common).max(axis=(1, 2))))
+
+
+def scale_for_dnl(target_lsb, gm_id, width, length, mismatch):
+    """Area factor (same aspect ratio) that brings the expected worst carry DNL to the target."""
+    low, high = 1e-2, 1e2
+    for _ in range(40):
+        middle = np.sqrt(low * high)
+        root = np.sqrt(middle)
+        dnl = worst_dnl_lsb(unit_sigma_lsb(gm_id, width * root, length * root, mismatch),
+                            lsb_array_sigma_lsb(gm_id, width * root, length * root, mismatch))
+        low, high = (middle, high) if dnl > target_lsb else (low, middle)
+    return high
+
+
 def worst_unit_factor(trials=2000, seed=11):
     """Median over trials of the worst |error| of SAMPLES x UNITS units, in sigma."""
     rng = np.random.default_rng(seed)
@@ -183,6 +226,7 @@ def main(argv=None):
     parser.add_argument("--gm-id", type=float, help="skip the unit-cell run and use this gm/ID (1/V)")
     parser.add_argument("--sigma-target", type=float, default=0.15, help="unit sigma in LSB")
     parser.add_argument("--inl-limit", type=float, default=0.75)
+    parser.add_argument("--dnl-target", type=float, default=0.60, help="worst carry DNL in LSB, 20 %% under the limit")
     args = parser.parse_args(argv)
 
     try:
@@ -211,6 +255,14 @@ def main(argv=None):
     print(f"unit sigma = {sigma:.4f} LSB ({sigma / LSB_PER_UNIT * 100:.3f} %)")
     print(f"expected worst of {SAMPLES} x {UNITS} units = {worst:.2f} sigma = {worst * sigma:.3f} LSB, 4 sigma = {4 * sigma:.3f} LSB")
     print(f"unit area for sigma {args.sigma_target} LSB = {QUARTERS * quarter_area * scale:.2f} um2 (drawn {QUARTERS * quarter_area:.2f})")
+    lsb_sigma = lsb_array_sigma_lsb(gm_id, width, length, mismatch)
+    drop, drop_lsb = avss_drop_lsb(gm_id)
+    print(f"LSB array sigma at a carry, quarters only = {lsb_sigma:.4f} LSB")
+    print(f"AVSS drop of the drawn array = {drop * 1e3:.4f} mV, {drop_lsb:.4f} LSB at every carry")
+    dnl = worst_dnl_lsb(sigma, lsb_sigma)
+    dnl_scale = scale_for_dnl(args.dnl_target, gm_id, width, length, mismatch)
+    print(f"expected worst carry DNL over {SAMPLES} samples = {dnl:.3f} LSB, "
+          f"unit area for {args.dnl_target} LSB = {QUARTERS * quarter_area * dnl_scale:.2f} um2")
     print("allocation (INL, DNL in LSB):")
     for name, inl, dnl in ALLOCATION:
         print(f"  {name:40s} {inl:5.2f} {dnl:5.2f}")
