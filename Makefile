@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all test generated budget signoff
+.PHONY: all test generated budget signoff crossings
 
 all: rtl decoder-synth layout
 
@@ -18,6 +18,10 @@ budget:
 
 signoff: all
 	signoff run signoff/tarseq.toml
+
+# Corner crossings, outside CI
+crossings: all
+	benches/crossings.sh
 
 # Decoder
 

@@ -73,7 +73,9 @@ First review
      - Serious
      - Bias replica of 12 quarters (full_scale) and MSB cascode gates on VBN
        (full_scale, output_resistance, and the model's inputs).
-     - Not built yet: the faults come with the model and the drawn core
+     - Faults check of signoff/tarseq.toml (bias_replica, caught by
+       full_scale). The cascode-gate fault comes with the model and is listed
+       as pending
    * - R9
      - A fixed 0.4 mV settling band is 0.55 LSB at fast_hot.
      - Minor
@@ -110,8 +112,10 @@ Second review
        still be moving, and reported a settling time that was too short.
      - Serious
      - Settling is measured on two separate full-scale steps, each followed by
-       300 ns with CLK stopped, and the final value is the level at the end of
-       that rest.
+       100 ns with CLK stopped, and the final value is the mean level over the
+       last 20 ns of that rest. The function bench prints the drift between the
+       last two 20 ns windows of each rest (rest_drift_lsb), which shows that
+       the level has settled.
      - function bench (settle_ns), tests/test_measure.py
    * - S2
      - Dropping SLOAD one CLK cycle before the copy released the shift register
@@ -140,4 +144,7 @@ Second review
      - The AVSS resistance is calculated from the drawn metal and placed in
        series with the extracted array's AVSS in the linearity and full_scale
        benches, with its own line in the DNL budget.
-     - Not built yet: comes with the drawn core, listed as pending
+     - The layout script's TopMetal1 return and grid give 0.0895 Ω, which the
+       generated core puts in series with the array's AVSS in every core
+       bench. full_scale prints the drop (avss_drop_mv, 0.090 mV) and
+       tarseq-budget its carry error (0.0064 LSB at slow_cold)

@@ -108,14 +108,17 @@ def code_figures(raw, plan, vdd, dvdd):
 
 
 def settling(raw, plan):
-    """Worst settling time of the steps, and the LSB of the rested span."""
+    """Worst settling time of the steps, the LSB of the rested span, and the largest
+    drift of the level between the last two windows of a rest, in LSB."""
     times = raw["time"] * 1e9
     level = raw["v(outn)"] - raw["v(outp)"]
     rests = {direction: rawfile.mean_over(times, level, end - SETTLED_WINDOW, end) for _, end, direction in plan.steps}
     lsb = (rests["rising"] - rests["falling"]) / 1023
     settle = max(measure.settling_time(times, level, edge, rests[direction], lsb, stop=end)
                  for edge, end, direction in plan.steps)
-    return settle, lsb
+    drift = max(abs(rawfile.mean_over(times, level, end - 2 * SETTLED_WINDOW, end - SETTLED_WINDOW) - rests[direction])
+                for _, end, direction in plan.steps) / abs(lsb)
+    return settle, lsb, drift
 
 
 def run(folder, name, plan, header, netlist, cosim, saves, step, reltol=None):
@@ -139,7 +142,7 @@ def main():
 
         steps = function_plan.build_settling()
         cosim = benchrun.decoder(folder, "tarseq_decoder.vvp")
-        settle, lsb = settling(run(folder, "settling", steps, header, netlist, cosim, [], "0.1n"), steps)
+        settle, lsb, drift = settling(run(folder, "settling", steps, header, netlist, cosim, [], "0.1n"), steps)
     except (KeyError, ValueError, OSError, subprocess.TimeoutExpired, BenchError, PowerError,
             rawfile.RawError, measure.MeasureError) as error:
         print(f"function: {error}", file=sys.stderr)
@@ -152,6 +155,7 @@ def main():
         "power_decoder_mw": f"{decoder_w * 1e3:.4f}",
         "power_mw": f"{(power + decoder_w) * 1e3:.4f}",
         "lsb_mv": f"{lsb * 1e3:.5f}",
+        "rest_drift_lsb": f"{drift:.5f}",
         "table_ok": int(table_ok),
     })
     if misses:

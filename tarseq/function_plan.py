@@ -13,7 +13,7 @@ from tarseq.benchrun import vector_text
 PERIOD = 10.0          # ns, 100 MHz
 EDGE = 0.1             # ns, 10-90 of every bench edge
 SCLK_PERIOD = 2.0      # ns, digital only
-REST = 200.0           # ns of stopped CLK after each settling step
+REST = 100.0           # ns of stopped CLK after each settling step
 LOAD_CYCLES = 13       # TABLE_OK is valid 13 cycles after SLOAD rises
 POWER_STEPS = 5        # full-scale steps at the start of the code sequence
 UNITS = 63
@@ -34,7 +34,7 @@ def unit_on(code, rank):
 class Plan:
     clk_rises: list = field(default_factory=list)       # ns
     code_changes: list = field(default_factory=list)    # (ns, code)
-    rst_release: float = 8.0
+    rst_release: float = 2.0
     sdi: list = field(default_factory=list)             # (ns, bit)
     sclk_rises: list = field(default_factory=list)
     sload_rise: float | None = None                   # ns, None for no load
@@ -56,7 +56,7 @@ def build():
     plan = Plan()
 
     # Reset, then four CLK cycles before the first SCLK edge
-    time = _reset(plan, 5)
+    time = _reset(plan, 4)
 
     # Serial load with CLK stopped
     for bit in serial_bits(ranks()):

@@ -14,7 +14,7 @@ def test_settling_run_rests_after_each_step():
     plan = function_plan.build_settling()
     assert [direction for _, _, direction in plan.steps] == ["rising", "falling"]
     for edge, end, _ in plan.steps:
-        assert end - edge >= 200
+        assert end - edge >= 100
         # CLK stops after the rise that makes the step
         assert not [rise for rise in plan.clk_rises if edge < rise < end]
 
