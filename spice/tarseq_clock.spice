@@ -27,7 +27,10 @@ xma3n CK A2 AVSS AVSS sg13_hv_nmos w=22u l=0.45u ng=1 as=8.36p ad=8.36p ps=44.76
 * CKB, four stages from LN
 * CKB is taken from the same edge as CK through one extra stage. CKB then
 * falls just after CK rises and rises just after CK falls, so CK and CKB are
-* both high only briefly at the rising edge, where the master holds still.
+* both high only at the rising edge (about 0.3 ns), where the master holds still.
+* The last pull-down is weak and long, so CKB falls in about 0.5 ns. A 0.2 ns
+* fall drew the master tails' gate charge out of MTAIL and took it 70 mV below
+* AVSS at fast_hot, under lv input gates at DVDD.
 xmb0p B0 LN AVDD AVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u ; one stage of delay
 xmb0n B0 LN AVSS AVSS sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.456p ad=0.456p ps=3.16u pd=3.16u ; one stage of delay
 xmb1p B1 B0 AVDD AVDD sg13_hv_pmos w=6u l=0.45u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u ; as in the CK chain
@@ -35,7 +38,7 @@ xmb1n B1 B0 AVSS AVSS sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.912p ad=0.912p ps=5.
 xmb2p B2 B1 AVDD AVDD sg13_hv_pmos w=18u l=0.45u ng=1 as=6.84p ad=6.84p ps=36.76u pd=36.76u ; as in the CK chain
 xmb2n B2 B1 AVSS AVSS sg13_hv_nmos w=7u l=0.45u ng=1 as=2.66p ad=2.66p ps=14.76u pd=14.76u ; as in the CK chain
 xmb3p CKB B2 AVDD AVDD sg13_hv_pmos w=54u l=0.45u ng=1 as=20.52p ad=20.52p ps=108.76u pd=108.76u ; as in the CK chain
-xmb3n CKB B2 AVSS AVSS sg13_hv_nmos w=22u l=0.45u ng=1 as=8.36p ad=8.36p ps=44.76u pd=44.76u ; as in the CK chain
+xmb3n CKB B2 AVSS AVSS sg13_hv_nmos w=11u l=0.9u ng=1 as=4.18p ad=4.18p ps=22.76u pd=22.76u ; slow fall, gate area as in the CK chain
 
 * wire estimates
 cw_clkb CLKB AVSS 3f
