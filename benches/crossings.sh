@@ -31,7 +31,8 @@ summary="$out/summary.txt"
 {
     echo "commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD || echo ' with local changes')"
     for log in "$out"/*.log; do
-        grep -hE "^(\S+ \S+:|row |.*Error)" "$log" || echo "$(basename "$log" .log): no figures, see $log"
+        grep -hE "^((full_scale|output_resistance|stress|unit_error|function) |row |.*Error)" "$log" \
+            || echo "$(basename "$log" .log): no figures, see $log"
     done
 } > "$summary"
 cat "$summary"

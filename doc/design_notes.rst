@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while building Tarseq, with its cause and the
-fix that was made. No locked limit is missed on the schematic, so no attempts on
-one are recorded yet.
+fix that was made. No locked limit is missed on the schematic or on the drawn
+array, so no attempts on one are recorded yet.
 
 Analog core
 -----------
@@ -33,6 +33,65 @@ Operating points took 18 s each
    equations (PSP's internal nodes). KLU takes 1 s, so every configuration runs
    with ``klu``. No bench uses ``.noise``, which KLU breaks.
 
+LSB bits 0 and 1 ran 2 to 3 % high
+   The 1 µA cell was four quarters in series and the 2 µA cell two. On a
+   standalone run at the tt VBN, the four-stack carried 1.93 % and the
+   two-stack 1.36 % more than their share, and 3.1 % and 2.2 % at slow_cold.
+   Switching PSP's terms off one at a time on a copy of the model card showed
+   the cause: Coulomb scattering (CSO), which PSP evaluates at each device's
+   mean inversion charge. The saturated top quarter loses mobility, the triode
+   quarters at the foot of the stack keep it, so the stack runs fast, and more
+   so in the cold. Unit-size cascodes on the stacks made it worse (3.4 % at
+   slow_cold). Bits 0 and 1 now share one quarter biased like the MSB
+   quarters, and its 4 µA is split by eight equal long cascodes (two for bit
+   0, four for bit 1, two spares). Every LSB cell is now within 0.18 % of its
+   weight at the three corners.
+
+LSB spares took current from the bits through DIBL
+   The two spare branches of the split first went straight to the outputs, so
+   their cascodes' drains sat near 3.0 V against about 1.9 V for the bit
+   cascodes, and DIBL took 0.5 % from bits 0 and 1 at slow_cold. Each spare
+   now reaches its output through a diode-connected copy of the bit-0 switch,
+   which leaves −0.11 % and −0.18 %.
+
+The DNL margin was 20 % on the first drawn array
+   With the 1.1 µm × 3.2 µm quarter, the extracted array and the new LSB
+   array, ten samples at slow_cold reached a DNL of 0.597 LSB. The worst code
+   (a carry) split into 0.399 LSB of the unit's own error and 0.198 LSB from
+   the LSB array, whose bits 2 and 3 are one and two quarters. The LSB
+   array's error is common to every carry, so it adds to the worst unit in
+   every sample. The error budget now draws both in a Monte Carlo of ten
+   samples, which gave a median worst carry DNL of 0.59 LSB for the old
+   quarter. The quarter is now 1.35 µm × 3.93 µm (same W/L, 1.5 times the
+   area), for which the budget expects 0.48 LSB, and the same ten samples at
+   slow_cold gave 0.455 LSB. The drawn array kept its size, because its site
+   is set by the 16 drain tracks of a column.
+
+Layout of the MSB array
+-----------------------
+
+TopVia1 enclosure at the array's bottom edge
+   The TopMetal1 straps and collector bar started at the array's bottom edge,
+   0.24 µm below the bottom row's TopVia1, where the rule asks 0.42 µm (16
+   errors of TV1.d). Everything in the site was moved up by 0.2 µm.
+
+Drain capacitances spread from 185 to 345 fF
+   On the first extraction the two quarters of a unit in one column sat on
+   neighbouring tracks and coupled to each other rather than to other nets,
+   the channel's end tracks had one neighbour each, and the tracks at a column
+   edge were farther from the next AVSS strap than from each other. Rows r and
+   15 − r now never get neighbouring tracks, AVSS guard tracks close the
+   channel at both ends, and the strap is spaced like a track. The spread is
+   now 334.6 to 343.5 fF.
+
+Source margin read from device names
+   full_scale read the margin from the quarters' ``[vsat]``, which the flat
+   extracted netlist does not have, so the deck stopped with an error once the
+   array was drawn. The margin is now each unit's drain port against the VDsat
+   of a quarter that the bench owns, biased at VBN and the array's AVSS and
+   held at the mean drain voltage. On the schematic it gives the old probe's
+   figures to five digits.
+
 Driver and clock
 ----------------
 
@@ -48,8 +107,29 @@ CK and CKB overlapped
    Separate CK and CKB chains from the two sides of the level shifter were
    both high for 0.47 to 0.9 ns a cycle, because the shifter's rising edge is
    slow. Both chains now start from the fast-falling node, CKB one stage
-   longer, which leaves about 0.1 ns of overlap at the rising edge only, where
-   the master holds still data.
+   longer, which leaves overlap at the rising edge only, where the master
+   holds still data. Since the slower CKB fall below, that overlap is about
+   0.3 ns.
+
+The lv input pair saw 1.39 V at each CKB fall
+   At fast_hot, CKB's 0.2 ns fall drew the master tail's gate charge (up to
+   12 µA) out of MTAIL. While the tail is on it returns through the tail's
+   own channel, and near turn-off through the input device, the cascode and
+   the minimum keeper, about 7 kΩ. MTAIL went 72 mV below AVSS under an input
+   gate at DVDD, 1.39 V of gate-source voltage. The area of the dip is set by
+   the tail's size and that path, not by the edge rate, so a slower edge gives
+   a lower but longer dip. The last CKB pull-down is now 11 µm / 0.9 µm
+   (same gate area, so CKB's rise is unchanged), which makes the fall 0.5 ns
+   and leaves 24 mV. A half-size dummy on CK at MTAIL made it worse (1.425 V),
+   because it dumps its channel while the tail is off. A narrower tail (1.375
+   V) and 10 fF on MTAIL (1.386 V) did little, and wider keepers (1.339 V)
+   slowed the master write by 21 ps at ff.
+
+The stress bench first changed D after the rising CLK
+   At fast_hot the master was then half overwritten before CKB fell, and the
+   toggling driver never switched. The decoder registers T on the falling
+   CLK, and the bench now does the same. The retimer depends on that
+   falling-edge output register: moved to the rising edge, it would race.
 
 A stronger master pull-up wrote more slowly
    A 0.3 µm / 0.8 µm pull-up in the master latch wrote 0.4 ns later at
@@ -104,6 +184,16 @@ The operating point put IREF at −2,586 V
    output-resistance sweep at fast_hot converged differently by some 0.2 nA,
    which read as 26.6 MΩ instead of 52.9 MΩ, and full_scale at slow_cold needed
    ngspice's transient fallback for its operating point.
+
+DC sweeps fell back to gmin stepping
+   The linearity bench's trim and natural sweeps are DC points. At reltol 1e-4
+   some points hit a singular matrix on PSP's internal nodes and went through
+   gmin stepping, and the same sweep run twice differed by up to 100 nA
+   (0.05 LSB) at random codes. Tightening reltol made it worse (1e-5 and 1e-6
+   failed to converge, 1e-7 took 11 minutes). A shunt of 1 TΩ from every node
+   (``rshunt``) gives those nodes a DC path: the sweeps then need no gmin
+   stepping, agree within 1e-4 nA, and the rank-1 unit matches the corner
+   deck's transient within 1e-5 of its current.
 
 Settling read from a coarse time grid
    With reltol 1e-3 and a 1 ns step limit, the whole-circuit run stepped over

@@ -85,8 +85,8 @@ First review
      - The output pole was budgeted with 1 pF and 440 Ω.
      - Minor
      - Budget at 449 Ω and 1.1 pF, 5.1 ns for 7.6 τ.
-     - Settling row at slow_cold and fast_hot; the crossing runs outside CI are
-       not run yet
+     - Settling row at every corner, and the function bench at the crossing
+       of ss, 125 C and wcs passives (5.70 ns, doc/crossings.rst)
    * - R11
      - A checker scanning one rank a cycle made the table load 66 CLK cycles,
        most of the function bench's time.
@@ -148,3 +148,86 @@ Second review
        generated core puts in series with the array's AVSS in every core
        bench. full_scale prints the drop (avss_drop_mv, 0.090 mV) and
        tarseq-budget its carry error (0.0064 LSB at slow_cold)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a design review, with ten extra mismatch
+samples at slow_cold and a reference AFPS search, and the plans for the drawn
+core and the model were read against the circuit. The drawn core came with
+these repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The driver's lv input pair saw 1.39 V of gate-source voltage at
+       fast_hot for about 0.1 ns at each CKB fall, above DVDD's 1.32 V.
+     - Serious
+     - The cause is the master tail's gate charge. CKB's fall drew it out of
+       MTAIL through the tail and, near turn-off, through a 7 kΩ path of the
+       input device, cascode and keeper, which took MTAIL 72 mV below AVSS.
+       The last CKB pull-down is now weak and long (0.5 ns fall), which
+       leaves 24 mV. The lv peak is now set by DB's overshoot at a D edge.
+     - stress bench rows lv_settled (1.32 V), lv_peak (1.6 V) and hv_settled
+       (3.6 V) at every corner, also run at the crossings
+   * - V2
+     - The 1 µA cell (four quarters in series) ran 2 to 3 % high, −0.09 LSB at
+       every MSB carry at slow_cold.
+     - Serious
+     - PSP's Coulomb scattering favours the triode quarters of a stack. Bits
+       0 and 1 now share one quarter split by eight equal cascodes.
+     - full_scale prints lsb_weight_error_pct at every corner
+   * - V3
+     - Case S1 stated 300 ns of rest where the bench rested 200 ns.
+     - Minor
+     - The bench now rests 100 ns, shown settled by the printed drift, and S1
+       says so.
+     - function bench (rest_drift_lsb)
+   * - V4
+     - CI took 33.5 minutes and 223 CPU-minutes, and a 2-core machine would
+       miss CI's 120 minutes once the model's benches are added.
+     - Serious
+     - The linearity bench takes its trim and natural sweeps as DC points and
+       only the programmed sweep as a transient, the settling rests are 100 ns
+       and the reset takes one cycle less. No tolerance was loosened.
+     - The sign-off's wall and CPU time in the README
+   * - V5
+     - Ten samples at slow_cold from other seeds reached a DNL of 0.64 LSB, 15 %
+       under the limit.
+     - Serious
+     - The linearity bench splits its worst DNL code into the unit's error
+       at 27 C, its drift and the LSB array's share. The LSB array's error,
+       common to every carry, was the part over its allocation. The quarter
+       is now 1.5 times larger (1.35 µm × 3.93 µm), and the error budget
+       draws units and LSB array together.
+     - dnl row at every corner, with the breakdown printed beside it;
+       tarseq-budget (expected worst carry DNL)
+   * - V6
+     - full_scale read the source margin from device names inside the drawn
+       cell, which the extracted netlist does not have.
+     - Serious
+     - The margin is read from the D ports against a quarter that the bench
+       owns, starts at −1 V and fails unless all 63 units were read. No bench
+       reads inside the drawn cell.
+     - full_scale (source_margin_v, units_read) on the extracted array
+   * - V7
+     - The same seed is not the same die when decks expand other devices or
+       another order.
+     - Serious
+     - The linearity bench's two decks expand the same devices in the same
+       order and compare the rank-1 unit's current at the corner, and fail
+       above 1e-3 of it. The model's benches come with the model.
+     - linearity (sentinel_static_ua, sentinel_corner_ua)
+
+Placement is not seen by LVS, which accepts any swap of quarters between
+units. tests/test_layout.py reads the drawn GDS and checks that every unit's
+four quarters are symmetric under a quarter turn about the centre and that the
+dummy ring is whole. A quarter turn cancels every linear gradient and the xy
+and x² − y² parts of a quadratic one; the radial part is left.

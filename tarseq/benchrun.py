@@ -3,6 +3,7 @@
 import os
 import resource
 import subprocess
+import textwrap
 from pathlib import Path
 
 from tarseq import rawfile
@@ -39,6 +40,12 @@ def decoder(folder, build_name, plusargs=()):
     if f'["{RTL_PATH}"]' not in text:
         raise BenchError(f"{COSIM} no longer names {RTL_PATH}")
     return text.replace(f'["{RTL_PATH}"]', f"[{arguments}]")
+
+
+def wrap(text):
+    """A long deck line as ngspice continuation lines."""
+    lines = textwrap.wrap(text, 96)
+    return "\n".join([lines[0]] + ["+ " + line for line in lines[1:]])
 
 
 def vector_text(events, pins):

@@ -269,7 +269,7 @@ def main(argv=None):
     print(f"  {'sum':40s} {sum(row[1] for row in ALLOCATION):5.2f} {sum(row[2] for row in ALLOCATION):5.2f}")
     print(f"intrinsic accuracy: unit sigma {intrinsic:.4f} LSB for INL <= {args.inl_limit} LSB at 99.7 % yield, "
           f"unit area {QUARTERS * quarter_area * intrinsic_scale:.1f} um2")
-    print(f"area ratio intrinsic / AFPS sizing = {intrinsic_scale / scale:.1f}")
+    print(f"area ratio intrinsic / AFPS sizing = {intrinsic_scale / scale:.1f}, intrinsic / drawn = {intrinsic_scale:.1f}")
     return 0
 
 

@@ -11,7 +11,6 @@ import os
 import re
 import subprocess
 import sys
-import textwrap
 
 import numpy as np
 
@@ -26,11 +25,6 @@ CELL_NODES = [f"v(xcore.swp{unit})" for unit in range(UNITS)] + [f"v(xcore.swpl{
 
 class PowerError(RuntimeError):
     pass
-
-
-def _wrap(text):
-    lines = textwrap.wrap(text, 96)
-    return "\n".join([lines[0]] + ["+ " + line for line in lines[1:]])
 
 
 def deck(title, plan, vectors, header, netlist, cosim, saves, step, reltol=None):
@@ -58,12 +52,12 @@ aclk [clk] [d_clk] clock_bridge
 .model clock_bridge adc_bridge in_low={{dvdd/2}} in_high={{dvdd/2}} rise_delay=10p fall_delay=10p
 avectors [{inputs}] vectors
 .model vectors d_source input_file="{vectors}"
-{_wrap(f"xdec d_clk {inputs} {units} {bits} sdo table_ok tarseq_decoder_logic output_high={{dvdd}} output_resistance=300")}
-{_wrap(f"xcore {units} {bits} clk iref outp outn avdd dvdd 0 tarseq_core")}
+{benchrun.wrap(f"xdec d_clk {inputs} {units} {bits} sdo table_ok tarseq_decoder_logic output_high={{dvdd}} output_resistance=300")}
+{benchrun.wrap(f"xcore {units} {bits} clk iref outp outn avdd dvdd 0 tarseq_core")}
 
 .control
 set num_threads=1
-{_wrap("save time v(outp) v(outn) i(vavdd) i(vdvdd) v(table_ok) " + " ".join(saves))}
+{benchrun.wrap("save time v(outp) v(outn) i(vavdd) i(vdvdd) v(table_ok) " + " ".join(saves))}
 tran {step} {plan.stop:g}n 0 {step}
 set filetype=binary
 write sweep.raw

@@ -12,7 +12,6 @@ drew the same die.
 import os
 import subprocess
 import sys
-import textwrap
 
 import numpy as np
 
@@ -87,15 +86,11 @@ class Stimulus:
         return benchrun.vector_text(self.events, PINS)
 
 
-def _wrap(text):
-    return "\n".join(textwrap.wrap(text, 96, subsequent_indent="+ "))
-
-
 def _steering():
     swp = " ".join(f"swp{unit}" for unit in range(UNITS))
     swn = " ".join(f"swn{unit}" for unit in range(UNITS))
     return "\n".join([
-        _wrap(f"xsteer {swp} {swn} swpl0 swpl1 swpl2 swpl3 swnl0 swnl1 swnl2 swnl3 iref outp outn avdd 0 tarseq_steering"),
+        benchrun.wrap(f"xsteer {swp} {swn} swpl0 swpl1 swpl2 swpl3 swnl0 swnl1 swnl2 swnl3 iref outp outn avdd 0 tarseq_steering"),
         "xloadp outp_l avdd 0 tarseq_load",
         "xloadn outn_l avdd 0 tarseq_load",
         "vmp outp_l outp 0",
