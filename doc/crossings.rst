@@ -54,9 +54,9 @@ decoder has no corner.
 Results
 -------
 
-All figures below come from one ``make crossings`` run on commit dafed29 with
-the function bench's 100 ns rests already in the working tree (the same as
-commit c0e6a39's bench). The source array is the extracted layout in every
+All figures below come from one ``make crossings`` run on commit dafed29 (its
+summary notes local changes, which were edits to documents and to the budget
+tool's printout made while it ran). The source array is the extracted layout in every
 bench; the other blocks are schematics.
 
 .. list-table::

@@ -44,8 +44,8 @@ LSB bits 0 and 1 ran 2 to 3 % high
    so in the cold. Unit-size cascodes on the stacks made it worse (3.4 % at
    slow_cold). Bits 0 and 1 now share one quarter biased like the MSB
    quarters, and its 4 µA is split by eight equal long cascodes (two for bit
-   0, four for bit 1, two spares). Every LSB cell is now within 0.18 % of its
-   weight at the three corners.
+   0, four for bit 1, two spares). Every LSB cell is now within 0.13 % of its
+   weight at the three corners (CI run of commit d317db9).
 
 LSB spares took current from the bits through DIBL
    The two spare branches of the split first went straight to the outputs, so

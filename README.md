@@ -21,50 +21,118 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 
 ## Results
 
-Every figure comes from the schematic (no layout is extracted yet), with the kit's PSP
+The figures come from `.ci/run` on a clean clone of commit d317db9 with an empty HOME
+(`signoff run` of signoff/tarseq.toml and signoff/msb_sources.toml), with the kit's PSP
 models at the three locked corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
-passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The figures come from
-`signoff run signoff/tarseq.toml` inside `.ci/run` on a clean clone of commit 4c009ad.
-Linearity is the worst of ten mismatch samples at each corner.
+passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The MSB source array is simulated
+from its extracted layout (capacitance only) in every bench. The other blocks are
+schematics with estimated wire loads. Linearity and the unit error are the worst of ten
+mismatch samples at each corner.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Code errors of the whole circuit (function_typical, function) | 0 | 0 | 0 | 0 |
-| Settling of a full-scale step to 0.5 LSB, ns | ≤ 10 | 4.31 | 5.17 | 3.70 |
-| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.43 (9.49 + 0.94) | 8.95 | 12.31 |
-| INL after programming, LSB | ≤ 0.75 | 0.32 | 0.38 | 0.29 |
-| DNL after programming, LSB | ≤ 0.75 | 0.41 | 0.50 | 0.36 |
-| INL in the natural order, LSB (printed beside) | none | 1.04 | 1.17 | 0.86 |
-| Full scale, mA | 0.9728 to 1.0752 | 1.0248 | 1.0246 | 1.0257 |
-| Unit source VDS − VDsat, V | ≥ 0.2 (review R4) | 0.41 | 0.37 | 0.49 |
-| Output resistance at AVDD 3.0 V, MΩ | ≥ 2 | 50.9 | 48.4 | 52.9 |
-| Decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
-| Model agreement, SFDR, decoder slack and routing | | not built yet | | |
+| Row | Limit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| Code errors of the whole circuit (function_typical, function) | 0 | 0 | 0 | 0 | extracted array, other blocks schematic |
+| Settling of a full-scale step to 0.5 LSB, ns | ≤ 10 | 4.45 | 5.27 | 3.86 | extracted array, other blocks schematic |
+| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.40 (9.45 + 0.94) | 8.93 | 12.24 | extracted array, other blocks schematic |
+| INL after programming, LSB | ≤ 0.75 | 0.333 | 0.366 | 0.283 | extracted array, other blocks schematic |
+| DNL after programming, LSB | ≤ 0.75 | 0.410 | 0.455 | 0.343 | extracted array, other blocks schematic |
+| INL in the natural order, LSB (printed beside) | none | 0.684 | 0.755 | 0.578 | extracted array, other blocks schematic |
+| Full scale, mA | 0.9728 to 1.0752 | 1.0242 | 1.0240 | 1.0250 | extracted array, other blocks schematic |
+| Output resistance at AVDD 3.0 V, MΩ | ≥ 2 | 59.4 | 57.0 | 61.7 | extracted array, other blocks schematic |
+| Worst unit error of the drawn array, LSB (unit_error) | ≤ 0.75 | 0.303 | 0.337 | 0.254 | extracted array, bias and switches schematic |
+| Largest settled lv terminal voltage, V (lv_settled) | ≤ 1.32 | 1.20 | 1.08 | 1.32 | schematic (driver, clock block) |
+| Largest instantaneous lv terminal voltage, V (lv_peak) | ≤ 1.6 | 1.239 | 1.144 | 1.345 | schematic (driver, clock block) |
+| Largest settled hv terminal voltage, V (hv_settled) | ≤ 3.6 | 3.3 | 3.0 | 3.6 | schematic (driver, clock block) |
+| Decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
+| Model agreement, SFDR, decoder slack and routing | | not built yet | | | |
+
+The last three rows of the first group and the unit_error row are the project's own, not
+the specification's. The full_scale bench also prints, from the drawn array's ports only:
+
+| Figure (full_scale bench) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Unit source VDS − VDsat, worst unit, V (review R4 asks ≥ 0.2) | 0.403 | 0.359 | 0.481 |
+| Worst LSB cell weight error against the mean MSB unit, % | 0.085 | 0.125 | 0.060 |
+| Drop on the drawn array's AVSS return, mV | 0.090 | 0.090 | 0.090 |
 
 The power row is set at the typical corner only. At fast_hot the same activity draws
-12.31 mW, which no row judges. The decoder's 0.94 mW is OpenSTA's figure with the typical
-Liberty at every corner.
+12.24 mW, which no row judges. The decoder's 0.94 mW is OpenSTA's figure with the typical
+Liberty at every corner. At fast_hot the lv devices see 1.32 V settled, exactly DVDD, and
+are above 1.32 V for 13.5 ns in all of the stress bench's 30 ns window (lv_time_above_ns),
+mostly by a few millivolts of coupling on nodes at DVDD, and at most 1.345 V.
+
+signoff/msb_sources.toml passes DRC (the kit's KLayout deck), LVS (252 quarters and 65
+ports match, the 72 dummies dropped as shorted) and extraction, and its planted layout
+fault is caught by LVS. The drawn array is 134.6 µm × 164.3 µm (22,103 µm²) with 12.2 pF
+of extracted wiring, about 341 fF on each D port (against 15 fF estimated for the
+schematic), most of it coupling between neighbouring drain tracks. The five corner
+crossings outside CI are in doc/crossings.rst.
+
+![Drawn MSB source array](doc/tarseq_msb_sources.png)
+
+## Drawn source array
+
+`make layout` runs layout/tarseq_msb_sources.py with the kit's nmosHV PCell and writes
+build/gds/tarseq_msb_sources.gds. The 252 quarters sit on a 16 × 16 grid inside a full ring
+of dummies, and each unit's four quarters are placed at (x, y), (−y, x), (−x, −y) and (y, −x)
+about the centre. That cancels every linear gradient and the xy and x² − y² parts of a
+quadratic one. The radial part is left as a static error, which the 27 C measurement sees,
+so the AFPS order compensates it in the INL but not in the DNL. The four corner sites are
+spare dummies. Each quarter's drain runs on its own Metal3 track, the full height of its
+column, to a Metal4 channel where the unit's four tracks join on pin Du. AVSS returns
+through TopMetal1 column straps and a collector bar to the AVSS pin, where the bias and
+the LSB array return too. tests/test_layout.py reads the GDS and checks the placement,
+which LVS cannot see.
+
+The array's AVSS metal is left out of the capacitance-only extraction, so the generated
+core puts 0.0895 Ω in series with the array's AVSS: the strap to the pin (0.2 squares of
+TopMetal1 at 0.018 Ω/sq) plus the largest further drop in the grid, taken as if every
+unit saw it. At 1.0 mA that is 0.090 mV, 0.0064 LSB at every MSB carry at slow_cold.
 
 ## Error budget
 
 `tarseq-budget` sizes the unit from the kit's mismatch parameters (A_VT 7 mV·µm, A_β 0.5 %·µm,
 3 nm of W and L) and gm/ID from a unit-cell run at slow_cold. At the drawn quarter of
-1.1 µm × 3.2 µm (14.08 µm² a unit) and gm/ID of 4.52 /V, the unit σ is 0.138 LSB, so the
-worst of 10 × 63 units is expected near 3.3 σ = 0.45 LSB. A unit σ of 0.15 LSB would
-need 12.0 µm². Intrinsic accuracy for an INL of 0.75 LSB at 99.7 % yield, found by Monte
-Carlo of the natural order, needs a unit σ of 0.056 LSB, or 87.7 µm² a unit, 7.3 times
-the AFPS sizing (run of `make budget` on commit 1c35b0d).
+1.35 µm × 3.93 µm (21.2 µm² a unit) and gm/ID of 4.47 /V, the unit σ is 0.112 LSB, so the
+worst of 10 × 63 units is expected near 3.3 σ = 0.36 LSB. The LSB array's error is common
+to every carry and adds to the worst unit. From its quarters alone its σ is 0.105 LSB, and
+a Monte Carlo of ten samples of both puts the expected worst carry DNL at 0.48 LSB. A unit
+σ of 0.15 LSB alone would need 11.7 µm², and a worst carry DNL of 0.60 LSB (20 % under the
+limit) 13.5 µm². We drew 21.2 µm², because the 14.1 µm² of the first cut reached 0.597 LSB
+on the extracted array at slow_cold (doc/design_notes.rst). Intrinsic accuracy for an INL
+of 0.75 LSB at 99.7 % yield, found by Monte Carlo of the natural order, needs a unit σ of
+0.056 LSB, or 85.8 µm² a unit, 4.0 times the drawn area (run of `make budget` on commit
+d317db9).
+
+The worst DNL of the CI run breaks down as follows (linearity bench, slow_cold sample 4,
+the carry to code 32, whose unit is switched second):
+
+| Part | Budget (DNL) | slow_cold | tt | fast_hot |
+|---|---|---|---|---|
+| Unit's own error at the 27 C trim | 0.60 with its drift | 0.269 | 0.276 | 0.285 |
+| Drift of that unit from 27 C to the corner | | 0.041 | 0.000 | −0.055 |
+| LSB array's error at the carry, with the AVSS drop | 0.14 + 0.01 | 0.146 | 0.133 | 0.113 |
+| DNL after programming | 0.75 | 0.455 | 0.410 | 0.343 |
+
+At every corner the worst sample is sample 4 and its worst code the same carry. The AVSS
+drop's share, −0.006 LSB by the budget, is inside the last line. The worst DNL leaves 39 %
+of the limit at slow_cold, against the 20 % asked.
 
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code
 models, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA (`sta`) and `signoff`, the
-project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off;
+project's sign-off command, and KLayout's Python module (the `klayout` package) for the
+drawn array. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item stands on the pending list (signoff/pending).
 
 Set up, build and run the sign-off of the whole converter:
 
     pip install -e '.[test,plot]' && make all && signoff run signoff/tarseq.toml
+
+and of the drawn source array alone:
+
+    signoff run signoff/msb_sources.toml
 
 Run the tests:
 
@@ -77,19 +145,23 @@ Run the tests:
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a leaf cell, and tarseq_core.spice, the generated wiring |
+| layout/ | The drawn MSB source array's script and the script that plots it |
 | rtl/ | The decoder and its d_cosim wrapper |
 | benches/ | ngspice decks, the decoder's Icarus testbench, the OpenSTA power script |
-| tarseq/ | AFPS search, error budget, measurements, the linearity command bench |
+| tarseq/ | AFPS search, error budget, measurements, the function and linearity command benches |
 | tests/ | pytest cases, and planted faults in tests/faults |
-| signoff/ | The configuration, the copy of the locked limits, and the pending list |
-| doc/ | Design review and design notes |
+| signoff/ | The two configurations, the copies of the locked limits, and the pending list |
+| crossings/ | The corner crossings, run outside CI by `make crossings` |
+| doc/ | Design review, design notes, the crossings' figures and the array plot |
 
 ## Tools
 
 | Command | Purpose |
 |---|---|
 | `tarseq-afps CURRENTS --order F --ranks F --bits F` | AFPS order, rank image and serial bit stream from 63 measured unit currents |
-| `tarseq-budget` | Pelgrom error budget of the unit at slow_cold, with the area that intrinsic accuracy would need |
+| `tarseq-budget` | Pelgrom error budget of the unit at slow_cold, with the LSB array, the AVSS drop, the expected worst carry DNL and the area that intrinsic accuracy would need |
+| `make layout` | Draws build/gds/tarseq_msb_sources.gds (part of `make all`) |
+| `make crossings` | Runs the shortest bench of each block at the five corner crossings |
 | `tarseq-measure LEVELS` | INL and DNL of a transfer in its own differential LSB |
 
 The serial image holds the 63 ranks, six bits each. It is sent unit 62 first, each rank MSB
@@ -98,18 +170,25 @@ reads TABLE_OK, and after SLOAD falls it waits four CLK cycles before the next S
 
 ## CPU time
 
-Each ngspice run uses one thread. The figures below are the ngspice CPU time that each
-command bench prints as simulation_cpu_s at tt. The first column is from the `.ci/run` of
-commit 210d41a, the second from that of commit 4c009ad. The two runs give the same figures
-but differ in CPU time by up to 25 %, which was not looked into.
+Each ngspice run uses one thread. The `.ci/run` of commit d317db9 on this 8-core machine
+took 17.6 minutes and 94.0 CPU-minutes (user time of all its processes, builds and tests
+included). signoff/tarseq.toml took 16.9 minutes and 91.6 CPU-minutes, signoff/msb_sources.toml
+27 seconds and 2.2 CPU-minutes. The project's line is 30 minutes on 8 cores and 110
+CPU-minutes, and 160 CPU-minutes once the model's benches are in, so that a 2-core machine
+stays inside CI's 120 minutes.
 
-| Bench | 210d41a | 4c009ad | Budget |
-|---|---|---|---|
-| function (code run and settling run) | 1,238 s | 1,412 s | 8 min (480 s) |
-| linearity (trim sweep, then both orders at the corner) | 128 s | 161 s | 90 s |
+The command benches print their own ngspice CPU time (simulation_cpu_s). In that run:
 
-Both benches are over their lines. The function bench simulates about 2,000 PSP devices,
-and every XSPICE device forces ngspice's trtol to 1, so each of the about 50 active CLK
-cycles of its two runs costs 25 to 28 s. The settling run needs reltol 1e-4 and a 0.1 ns
-step limit, because coarser settings moved the settling time by 0.5 ns (doc/design_notes.rst). The whole `.ci/run`
-took 23 minutes on 8 cores for 210d41a and 25 minutes for 4c009ad.
+| Bench | Runs | Each | Sum | Budget |
+|---|---|---|---|---|
+| function (code run, settling run) | 3 | 963 to 998 s | 49.2 CPU-min | 60 CPU-min |
+| linearity (static deck, corner deck) | 30 | 57 to 110 s, 75 s mean | 37.5 CPU-min | 40 CPU-min |
+
+The function bench's code run takes about 70 % of its time, at some 250 time points for
+every CLK cycle, because the clock tree and all 67 retimers switch on every edge. Setting
+ngspice's trtol back to 7 for that run (`set xtrtol=7`, since XSPICE devices force it to
+1) cut its CPU time by 42 % in one comparison run of the code run alone at tt (on the
+first drawn array, before the quarter grew). The code errors stayed at 0 and the levels
+within 0.002 LSB, but the analog power moved by 0.2 % (9.456 to 9.478 mW), so it was not
+taken.
+
