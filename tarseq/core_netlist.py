@@ -46,7 +46,7 @@ def steering():
         wrap(f".subckt tarseq_steering {ports}"),
         "xbias IREF VBN VBC AVDD AVSS tarseq_bias",
         "* The array's sources return through its drawn AVSS metal, which the capacitance-only",
-        "* extraction leaves out; the bias and LSB array return at the AVSS pin.",
+        "* extraction leaves out. The bias and the LSB array return at the AVSS pin.",
         wrap(f"xsources {names('D', UNITS)} VBN AVSS_ARRAY tarseq_msb_sources"),
         f"rreturn AVSS_ARRAY AVSS {avss_return_ohm():.4f}",
         wrap(f"xswitches {names('D', UNITS)} {names('SWP', UNITS)} {names('SWN', UNITS)} OUTP OUTN VBC AVSS tarseq_msb_switches"),

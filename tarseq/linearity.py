@@ -205,6 +205,11 @@ def dnl_parts(dnl, trim_units, corner_units, order):
     At an MSB carry the step is the new unit less the 15 LSB steps it replaces. The
     unit's error against the mean unit is given at the corner and at the 27 C trim, and
     the rest of the step is the LSB array's error at the carry, in LSB."""
+    dnl, trim_units, corner_units = (np.asarray(values, dtype=float) for values in (dnl, trim_units, corner_units))
+    if not all(np.all(np.isfinite(values)) for values in (dnl, trim_units, corner_units)):
+        raise measure.MeasureError("DNL parts: values not finite")
+    if sorted(order) != list(range(corner_units.size)) or trim_units.size != corner_units.size:
+        raise measure.MeasureError("DNL parts: the order is not a permutation of the units")
     step = int(np.argmax(np.abs(dnl)))
     parts = {"dnl_worst_code": step + 1}
     if (step + 1) % 16:
