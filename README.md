@@ -173,7 +173,9 @@ reads TABLE_OK, and after SLOAD falls it waits four CLK cycles before the next S
 Each ngspice run uses one thread. The `.ci/run` of commit d317db9 on this 8-core machine
 took 17.6 minutes and 94.0 CPU-minutes (user time of all its processes, builds and tests
 included). signoff/tarseq.toml took 16.9 minutes and 91.6 CPU-minutes, signoff/msb_sources.toml
-27 seconds and 2.2 CPU-minutes. The project's line is 30 minutes on 8 cores and 110
+27 seconds and 2.2 CPU-minutes. The `.ci/run` of commit 7d34038, which changed only
+tests, documents and a comment, gave the same figures in 16.3 minutes and 87.2 CPU-minutes.
+The project's line is 30 minutes on 8 cores and 110
 CPU-minutes, and 160 CPU-minutes once the model's benches are in, so that a 2-core machine
 stays inside CI's 120 minutes.
 
