@@ -155,17 +155,18 @@ def unit_sigma_lsb(gm_id, width, length, mismatch):
     return LSB_PER_UNIT * quarter_sigma(gm_id, width, length, mismatch) / np.sqrt(QUARTERS)
 
 
-def scale_for(target_lsb, gm_id, width, length, mismatch):
-    """Area factor (same aspect ratio) that brings the unit sigma to the target."""
-    low, high = 1e-3, 1e4
-    for _ in range(200):
+def area_factor(target, figure, low=1e-3, high=1e4, steps=200):
+    """Area factor (same aspect ratio) that brings a figure falling with area to the
+    target; figure takes the factor's square root, the scale of W and L."""
+    for _ in range(steps):
         middle = np.sqrt(low * high)
-        root = np.sqrt(middle)
-        if unit_sigma_lsb(gm_id, width * root, length * root, mismatch) > target_lsb:
-            low = middle
-        else:
-            high = middle
+        low, high = (middle, high) if figure(np.sqrt(middle)) > target else (low, middle)
     return high
+
+
+def scale_for(target_lsb, gm_id, width, length, mismatch):
+    """Area factor that brings the unit sigma to the target."""
+    return area_factor(target_lsb, lambda root: unit_sigma_lsb(gm_id, width * root, length * root, mismatch))
 
 
 def lsb_array_sigma_lsb(gm_id, width, length, mismatch):
@@ -194,15 +195,11 @@ def worst_dnl_lsb(unit_sigma, lsb_sigma, trials=2000, seed=13):
 
 
 def scale_for_dnl(target_lsb, gm_id, width, length, mismatch):
-    """Area factor (same aspect ratio) that brings the expected worst carry DNL to the target."""
-    low, high = 1e-2, 1e2
-    for _ in range(40):
-        middle = np.sqrt(low * high)
-        root = np.sqrt(middle)
-        dnl = worst_dnl_lsb(unit_sigma_lsb(gm_id, width * root, length * root, mismatch),
-                            lsb_array_sigma_lsb(gm_id, width * root, length * root, mismatch))
-        low, high = (middle, high) if dnl > target_lsb else (low, middle)
-    return high
+    """Area factor that brings the expected worst carry DNL to the target."""
+    def dnl(root):
+        return worst_dnl_lsb(unit_sigma_lsb(gm_id, width * root, length * root, mismatch),
+                             lsb_array_sigma_lsb(gm_id, width * root, length * root, mismatch))
+    return area_factor(target_lsb, dnl, low=1e-2, high=1e2, steps=40)
 
 
 def worst_unit_factor(trials=2000, seed=11):
