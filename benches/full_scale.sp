@@ -66,6 +66,7 @@ let avss_drop_mv = v(xsteer.avss_array)[last] * 1e3
 * unit source margin at code 1023, VDS of each unit less the reference's VDsat
 * A unit whose drain cannot be read leaves the count short and fails the run.
 let vdsat = @n.xref.nsg13_hv_nmos[vdss][last]
+let source = v(xsteer.avss_array)[last]
 let source_margin_v = -1
 let units_read = 0
 let worst = 1e3
@@ -76,8 +77,8 @@ while unit < 63
   let drain = v(xsteer.d$u)[last]
   if drain > -1e3
     let units_read = units_read + 1
-    if drain - v(xsteer.avss_array)[last] - vdsat < worst
-      let worst = drain - v(xsteer.avss_array)[last] - vdsat
+    if drain - source - vdsat < worst
+      let worst = drain - source - vdsat
     end
   end
   let unit = unit + 1
