@@ -4,7 +4,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: all test generated budget signoff crossings
 
-all: rtl decoder-synth layout
+all: rtl decoder-synth model layout
 
 test:
 	$(PYTHON) -m pytest -q
@@ -67,6 +67,34 @@ build/rtl/tarseq_decoder_synth.v: rtl/tarseq_decoder.sv
 build/rtl/tarseq_decoder_synth.vvp: rtl/tarseq_decoder_cosim.sv build/rtl/tarseq_decoder_synth.v
 	$(ICARUS)
 
+# Real-number model
+
+MODEL_SOURCES := model/tarseq_model.sv rtl/tarseq_decoder.sv
+MODEL_BENCHES := build/model/model_levels.vvp build/model/model_spectrum.vvp
+
+.PHONY: model model-check model-run
+
+model: $(MODEL_BENCHES)
+
+# The model's parameters at the typical corner, held to the full-scale and output-resistance limits
+model-check:
+	$(PYTHON) -m tarseq.model_check build/model/check
+
+# The model on its own: the tone record of one spectrum run, from its parameters, table and codes
+MODEL_RUN ?= build/signoff/tarseq/spec/spectrum/tt_sample_1
+
+model-run: build/model/model_spectrum.vvp
+	mkdir -p build/model/run
+	cd build/model/run && vvp -n ../model_spectrum.vvp \
+		+model_parameters=$(abspath $(MODEL_RUN))/model_parameters.txt \
+		+serial_bits=$(abspath $(MODEL_RUN))/serial_bits.txt +tone=$(abspath $(MODEL_RUN))/tone.txt
+	$(PYTHON) -m tarseq.spectrum --samples build/model/run/samples.txt
+
+build/model/%.vvp: benches/%_tb.sv $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -s $*_tb -o $@ $^ $(STDCELL_MODELS) 2>$@.log; \
+	status=$$?; grep -v "$(IFNONE)" $@.log >&2; exit $$status
+
 # Drawn MSB source array
 
 LAYOUT_GDS := build/gds/tarseq_msb_sources.gds
@@ -79,3 +107,21 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS): layout/tarseq_msb_sources.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/tarseq_msb_sources.py $@
+
+# Decoder flow
+
+.PHONY: decoder-flow
+
+# The stock OpenROAD flow, outside `make all` because it takes minutes
+decoder-flow:
+	flow/tarseq_decoder/run_flow.sh build/flow/tarseq_decoder
+
+# Datasheet
+
+SIGNOFF_RUN ?= build/signoff/tarseq
+
+.PHONY: datasheet
+
+# Plots and characteristics table from a finished sign-off run
+datasheet:
+	$(PYTHON) -m tarseq.datasheet $(SIGNOFF_RUN)

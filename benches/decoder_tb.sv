@@ -1,10 +1,11 @@
-// Self-checking testbench of tarseq_decoder.
+// Self-checking testbench of tarseq_decoder and the model's static levels.
 
 `timescale 1ns/1ps
 
 module decoder_tb;
 
     localparam int UNITS = 63;
+    localparam int CELLS = UNITS + 4;
     localparam int IMAGE_BITS = 6 * UNITS;
     localparam int LOAD_CYCLES = 11;
     localparam int POLL_CYCLES = 13;
@@ -24,6 +25,11 @@ module decoder_tb;
     logic        table_ok;
 
     tarseq_decoder dut (.*);
+
+    // Static levels of the real-number model
+    real ioutp, ioutn;
+
+    tarseq_model_levels levels (.t, .b, .ioutp, .ioutn);
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -118,6 +124,69 @@ module decoder_tb;
             expected_units[u] = value[9:4] >= rank_of(table_image, u);
     endfunction
 
+    // Model parameters
+    // The testbench reads the model's own parameter file, so both sides take
+    // the cell currents from one source, but it works out every level itself.
+    real avdd, hold_v, load_p, load_n, base_p, base_n, g_on, g_off;
+    real cell_current [CELLS];
+    bit  load_line_run;
+
+    task automatic read_model_parameters();
+        string path, name;
+        real   value;
+        int    file, index;
+        bit [7:0]       figures_seen;
+        bit [CELLS-1:0] cells_seen;
+
+        load_line_run = $test$plusargs("load_line");
+        if (!$value$plusargs("model_parameters=%s", path))
+            $fatal(1, "decoder_tb: no +model_parameters=FILE");
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "decoder_tb: cannot open '%0s'", path);
+
+        figures_seen = '0;
+        cells_seen = '0;
+        while ($fscanf(file, "%s %f\n", name, value) == 2) begin
+            if (name == "avdd_v")            begin avdd = value; figures_seen[0] = 1'b1; end
+            else if (name == "hold_v")       begin hold_v = value; figures_seen[1] = 1'b1; end
+            else if (name == "load_p_ohm")   begin load_p = value; figures_seen[2] = 1'b1; end
+            else if (name == "load_n_ohm")   begin load_n = value; figures_seen[3] = 1'b1; end
+            else if (name == "base_p_a")     begin base_p = value; figures_seen[4] = 1'b1; end
+            else if (name == "base_n_a")     begin base_n = value; figures_seen[5] = 1'b1; end
+            else if (name == "g_on_s_per_a") begin g_on = value; figures_seen[6] = 1'b1; end
+            else if (name == "g_off_s")      begin g_off = value; figures_seen[7] = 1'b1; end
+            else if ($sscanf(name, "unit%d_a", index) == 1 && index >= 0 && index < UNITS) begin
+                cell_current[index] = value;
+                cells_seen[index] = 1'b1;
+            end else if ($sscanf(name, "lsb%d_a", index) == 1 && index >= 0 && index < 4) begin
+                cell_current[UNITS + index] = value;
+                cells_seen[UNITS + index] = 1'b1;
+            end
+        end
+        $fclose(file);
+
+        if (!(&figures_seen) || !(&cells_seen))
+            fail($sformatf("model parameters: %0s is incomplete", path));
+        if (!load_line_run && (g_on != 0.0 || g_off != 0.0))
+            fail("model parameters: the code sweeps need g_on and g_off at 0");
+    endtask
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // Current of the cells that a code turns on
+    function automatic real switched_current(input image_t table_image,
+                                             input logic [9:0] value);
+        logic [62:0] units;
+        units = expected_units(table_image, value);
+        switched_current = 0.0;
+        for (int u = 0; u < UNITS; u++)
+            if (units[u]) switched_current += cell_current[u];
+        for (int k = 0; k < 4; k++)
+            if (value[k]) switched_current += cell_current[UNITS + k];
+    endfunction
+
     // Serial port
     // The bits falling out at SDO are collected in image order, so shifting
     // an image through twice returns it.
@@ -143,9 +212,12 @@ module decoder_tb;
 
     // Code sweep
     // A code set after the falling edge is registered on the next rising
-    // edge and reaches T and B on the falling edge after that.
+    // edge and reaches T and B on the falling edge after that. The model's
+    // levels follow T and B at once. With g_on and g_off at 0 they are exact
+    // sums, and every code whose level is off counts as a failure.
     task automatic check_all_codes(input string what);
         int bad = 0;
+        real switched, error_p, error_n;
         @(negedge clk);
         for (int value = 0; value < 1024; value++) begin
             #1 code = 10'(value);
@@ -156,6 +228,12 @@ module decoder_tb;
                     fail($sformatf("%s: code %0d gives t=%h b=%h", what, value, t, b));
                 bad++;
             end
+            switched = switched_current(expected_table, code);
+            error_p = ioutp - (base_p + switched);
+            error_n = ioutn - (base_n - switched);
+            if (magnitude(error_p) > 1e-12 || magnitude(error_n) > 1e-12)
+                fail($sformatf("%s: code %0d model level off by %.3e A (p), %.3e A (n)",
+                               what, value, error_p, error_n));
         end
         if (bad > 1) fail($sformatf("%s: %0d codes wrong in all", what, bad));
         if (table_ok !== expected_ok)
@@ -225,11 +303,41 @@ module decoder_tb;
         expect_image(image, what);
     endtask
 
+    // Load line at one code
+    // We solve I = (AVDD - V) / R and I = base + on + G (V - hold) for I
+    // directly, with G of each side from the cells that are on and off.
+    task automatic check_load_line(input logic [9:0] value);
+        real switched, idle, conductance_p, conductance_n, expected_p, expected_n;
+        int  on_count;
+
+        @(negedge clk);
+        #1 code = value;
+        @(negedge clk);
+        #1;
+        switched = switched_current(expected_table, value);
+        idle = switched_current(expected_table, 10'd1023) - switched;
+        on_count = $countones(expected_units(expected_table, value)) + $countones(value[3:0]);
+        conductance_p = g_on * switched + g_off * (CELLS - on_count);
+        conductance_n = g_on * idle + g_off * on_count;
+        expected_p = (base_p + switched + conductance_p * (avdd - hold_v))
+                     / (1.0 + conductance_p * load_p);
+        expected_n = (base_n - switched + conductance_n * (avdd - hold_v))
+                     / (1.0 + conductance_n * load_n);
+
+        if (magnitude(ioutp - expected_p) > 1e-9 * magnitude(expected_p))
+            fail($sformatf("load line: code %0d gives %.9e A at outp, expected %.9e A",
+                           value, ioutp, expected_p));
+        if (magnitude(ioutn - expected_n) > 1e-9 * magnitude(expected_n))
+            fail($sformatf("load line: code %0d gives %.9e A at outn, expected %.9e A",
+                           value, ioutn, expected_n));
+    endtask
+
     // Cases
     image_t first, second, third, fourth, fifth, sixth;
     image_t seen;
 
     initial begin
+        read_model_parameters();
         first = shuffled_order();
         second = shuffled_order();
         third = shuffled_order();
@@ -246,6 +354,20 @@ module decoder_tb;
         expected_ok = 1'b0;
         repeat (SETTLE_CYCLES) @(posedge clk);
         if (sdo !== 1'b0 || table_ok !== 1'b0) fail("reset: sdo or table_ok high");
+
+        if (load_line_run) begin
+            check_load_line(10'd0);
+            check_load_line(10'd1023);
+        end else
+            table_cases();
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish(0);
+    end
+
+    // The table cases follow the reset above, with the natural order active
+    task automatic table_cases();
         check_all_codes("natural order after reset");
 
         // Read-back by shifting an image through twice
@@ -388,10 +510,6 @@ module decoder_tb;
         expected_ok = 1'b0;
         repeat (SETTLE_CYCLES) @(posedge clk);
         check_all_codes("reset at the copy");
-
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $finish(0);
-    end
+    endtask
 
 endmodule

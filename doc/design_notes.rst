@@ -208,3 +208,37 @@ Settling read from a coarse time grid
    therefore a command bench with two runs: the code run at reltol 1e-3 with a
    1 ns limit, which reads only settled levels and averaged power, and a
    settling run at the project's reltol of 1e-4 with a 0.1 ns limit.
+
+Real-number model
+-----------------
+
+Icarus read the model's array of cell currents as a syntax error
+   The array was first named ``cell``, which is a reserved word of Verilog
+   configurations. Icarus also refused a method call inside an index
+   (``key.substr(...).atoi()``), an associative array of seen names and a
+   string parameter handed down to a child. The model now parses names with
+   ``$sscanf``, marks the names seen in a bit vector, and takes its parameter
+   file only from the plusarg ``+model_parameters``.
+
+Every module of the model file ran as a top level
+   Without ``-s``, Icarus elaborates each module that nobody instantiates as a
+   root. The static testbench then also ran ``tarseq_model`` itself, which
+   stopped at its missing settling parameters. Every model testbench is
+   compiled with ``-s`` and its own name.
+
+The settling fit read a step that never happened
+   In two of nine spectrum runs (tt sample 1, fast_hot sample 3) the driver's
+   latches came out of the operating point already high. The first CLK rise
+   then left the output where it was, and the fit of that flat record gave a
+   delay of −0.7 ns and a time constant of 2.2 ns. The settling deck now sets
+   the latches low with one CLK rise before the two steps, and the fit fails
+   unless the two steps have opposite signs and sizes within 25 % of each
+   other.
+
+The transfer sweep passes through gmin stepping
+   In the model agreement bench's transistor deck, 39 of the 192 DC points go
+   through dynamic gmin stepping, which makes that sweep take about 64 s of the
+   bench's 100 s. Raising ``itl2`` to 400 took 183 s and left the count at 39,
+   so the sweep was left as it is. The sentinel agrees within 1e-4 and the
+   model agrees within 0.001 LSB at every sample, so the stepping does not move
+   the levels by a figure that the row can see.

@@ -223,8 +223,15 @@ these repairs.
      - Serious
      - The linearity bench's two decks expand the same devices in the same
        order and compare the rank-1 unit's current at the corner, and fail
-       above 1e-3 of it. The model's benches come with the model.
-     - linearity (sentinel_static_ua, sentinel_corner_ua)
+       above 1e-3 of it. The model agreement bench's block deck and
+       transistor deck both expand the steering core and then both loads,
+       differ only in their drive, and compare unit 0's and the 8 µA cell's
+       currents with the outputs held, failing above 1e-4 of either. The
+       model's parameters come from the held block runs at ports, never from
+       the compared sweep, and the transistors are measured at 16k + 7 and
+       16k + 15 as well as at the MSB codes.
+     - linearity (sentinel_static_ua, sentinel_corner_ua); model_agreement
+       (sentinel_unit0_ua, sentinel_lsb3_ua) at 3 samples of every corner
 
 Placement is not seen by LVS, which accepts any swap of quarters between
 units. tests/test_layout.py reads the drawn GDS and checks that every unit's

@@ -227,6 +227,15 @@ def dnl_parts(dnl, trim_units, corner_units, order):
     return parts
 
 
+def write_curves(path, inl_natural, dnl_natural, inl, dnl):
+    """INL and DNL by code, before and after programming; a code's DNL is its step from the code below."""
+    codes = np.arange(inl.size)
+    dnl_natural, dnl = (np.concatenate([[0.0], values]) for values in (dnl_natural, dnl))
+    np.savetxt(path, np.column_stack([codes, inl_natural, dnl_natural, inl, dnl]), delimiter=",",
+               header="code,inl_natural_lsb,dnl_natural_lsb,inl_lsb,dnl_lsb", comments="",
+               fmt=["%d", "%.5f", "%.5f", "%.5f", "%.5f"])
+
+
 def main():
     try:
         folder, header, netlist = benchrun.context()
@@ -241,7 +250,7 @@ def main():
             raise BenchError("static sweeps are incomplete")
         sequence = afps.search(afps.unit_errors(np.diff(trim)))
         (folder / "ranks.txt").write_text("".join(f"{rank}\n" for rank in sequence.ranks))
-        inl_natural, _ = measure.inl_dnl(measure.segmented_transfer(natural, output(static["natural_lsb"])))
+        inl_natural, dnl_natural = measure.inl_dnl(measure.segmented_transfer(natural, output(static["natural_lsb"])))
 
         corner = Stimulus()
         corner.reset()
@@ -251,6 +260,7 @@ def main():
         found = levels(raw, corner.samples)
         inl, dnl = measure.inl_dnl(transfer(found))
         parts = dnl_parts(dnl, np.diff(trim), np.diff(natural), sequence.order)
+        write_curves(folder / "curves.csv", inl_natural, dnl_natural, inl, dnl)
         table_ok = rawfile.sample(raw["time"] * 1e9, raw["v(table_ok)"], [corner.samples[-1][2]])[0]
 
         # The rank-1 unit alone is on at code 16, in both decks

@@ -60,6 +60,51 @@ def segmented_transfer(msb_levels, lsb_levels):
     return (msb[:, None] + (lsb - lsb[0])[None, :]).ravel()
 
 
+def inl_at(codes, levels):
+    """End-point INL at chosen codes, which must include 0 and 1023."""
+    codes = np.asarray(codes)
+    levels = _array(levels, "levels", codes.size)
+    if codes.ndim != 1 or not np.issubdtype(codes.dtype, np.integer) or np.any(np.diff(codes) <= 0):
+        raise MeasureError("codes: not increasing integers")
+    if codes[0] != 0 or codes[-1] != CODES - 1:
+        raise MeasureError("codes: the end points 0 and 1023 are needed")
+    lsb = (levels[-1] - levels[0]) / (CODES - 1)
+    if lsb == 0:
+        raise MeasureError("levels: zero span")
+    return (levels - levels[0]) / lsb - codes
+
+
+def inl_difference(inl_a, inl_b):
+    """Largest code-by-code difference of two INL curves over the same codes, and its index."""
+    inl_a = _array(inl_a, "first INL")
+    inl_b = _array(inl_b, "second INL", inl_a.size)
+    difference = np.abs(inl_a - inl_b)
+    worst = int(np.argmax(difference))
+    return float(difference[worst]), worst
+
+
+def sfdr(samples, cycles, bins_per_nyquist=None):
+    """SFDR in dBc of a coherent record and the worst spur's bin.
+
+    The tone sits in bin cycles. Spurs are searched from bin 1 to bins_per_nyquist
+    (default: half the record), so a record sampled faster than the converter can be
+    searched in the converter's first Nyquist zone only."""
+    samples = _array(samples, "samples")
+    count = samples.size
+    if count & (count - 1):
+        raise MeasureError("samples: the record length must be a power of two")
+    top = count // 2 if bins_per_nyquist is None else int(bins_per_nyquist)
+    if not 0 < cycles < top <= count // 2:
+        raise MeasureError("cycles: the tone must lie inside the searched band")
+    power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    spurs = power[1:top + 1].copy()
+    spurs[cycles - 1] = 0
+    worst = int(np.argmax(spurs)) + 1
+    if power[worst] <= 0:
+        raise MeasureError("samples: no spur above numerical zero")
+    return float(10 * np.log10(power[cycles] / power[worst])), worst
+
+
 def full_scale(ioutp_code0, ioutp_code1023):
     """Full scale of one output: 1024/1023 of its span from code 0 to 1023."""
     return (ioutp_code1023 - ioutp_code0) * CODES / (CODES - 1)

@@ -136,3 +136,51 @@ def test_garbled_inputs_fail(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("0.0\n1.0e-3\nabc\n")
     assert measure.main([str(garbled)]) != 0
+
+
+def test_inl_at_chosen_codes_equals_the_whole_curve():
+    units = [UNIT] * 63
+    units[5] += 0.30e-6
+    order = [5] + [unit for unit in range(63) if unit != 5]
+    levels = differential(units, order)
+    inl, _ = measure.inl_dnl(levels)
+    codes = np.array([0, 7, 15, 16, 23, 31, 500, 1008, 1023])
+    picked = measure.inl_at(codes, levels[codes])
+    assert np.allclose(picked, inl[codes], atol=1e-12)
+    assert picked[3] == pytest.approx(0.295, abs=2e-3)
+
+
+@pytest.mark.parametrize("codes", [[1, 16, 1023], [0, 16, 1008], [0, 16, 16, 1023], [0, 32, 16, 1023]])
+def test_inl_at_needs_end_points_and_increasing_codes(codes):
+    with pytest.raises(measure.MeasureError):
+        measure.inl_at(np.array(codes), np.linspace(0, 1, len(codes)))
+
+
+def test_inl_difference_finds_the_worst_code_in_both_orders():
+    first = np.array([0.0, 0.1, -0.2, 0.05])
+    second = np.array([0.0, 0.12, 0.1, 0.0])
+    assert measure.inl_difference(first, second) == pytest.approx((0.3, 2))
+    assert measure.inl_difference(second, first) == pytest.approx((0.3, 2))
+    with pytest.raises(measure.MeasureError):
+        measure.inl_difference(first, second[:3])
+
+
+def test_sfdr_of_a_tone_with_one_harmonic():
+    count, cycles = 4096, 199
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    record = np.sin(phase) + 1e-3 * np.sin(3 * phase + 0.4)
+    value, spur = measure.sfdr(record, cycles)
+    assert value == pytest.approx(60.0, abs=1e-6)
+    assert spur == 3 * cycles
+    # A larger spur above the searched band is not counted
+    record += 1e-2 * np.sin(2 * np.pi * 1500 * np.arange(count) / count)
+    value, spur = measure.sfdr(record, cycles, bins_per_nyquist=1024)
+    assert value == pytest.approx(60.0, abs=1e-6) and spur == 3 * cycles
+    # Over the whole record it is the worst
+    assert measure.sfdr(record, cycles)[1] == 1500
+
+
+@pytest.mark.parametrize("samples, cycles", [(np.ones(4000), 199), (np.zeros(4096), 0), (np.ones(4096), 3000)])
+def test_sfdr_refuses_bad_records(samples, cycles):
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr(samples, cycles)

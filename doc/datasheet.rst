@@ -1,0 +1,300 @@
+Tarseq 10-bit 100 MS/s current-steering DAC
+============================================
+
+Every table and plot below comes from the sign-off run of commit <commit> (CI,
+<date>), unless its caption names another source.
+
+Description
+-----------
+
+Tarseq is a 10-bit, 100 MS/s current-steering DAC IP on IHP SG13G2. The six MSBs
+drive 63 thermometer units of 16 µA and the four LSBs a binary array of 1, 2, 4
+and 8 µA, so the full-scale current is 1.024 mA, steered between two outputs
+with on-chip loads. The units are small, and their random errors are cancelled
+by after-fabrication programmable switching (AFPS). Each part's unit currents
+are measured once at test, a greedy search puts the units in an order that
+keeps the running INL small, and the host loads that order into the decoder's
+table through a serial port after every reset. The analog part runs on AVDD
+with sg13_hv devices, and the decoder on DVDD with sg13_lv devices and sg13g2
+standard cells.
+
+Features
+--------
+
+* 10 bits at 100 MS/s, one CLK cycle of latency
+* 1.024 mA full scale, differential, into two on-chip loads of 400 Ω (rppd)
+  and 1 pF (MIM)
+* AFPS switching order loaded through a serial port (SCLK, SDI, SLOAD, SDO)
+  and checked on chip as a permutation before it is used
+* INL of 0.75 LSB or less after programming, from −40 to 125 C
+* AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V
+* Full scale set by a 64 µA reference current
+
+Block diagram
+-------------
+
+::
+
+                        DVDD                              AVDD
+                 ┌───────────────┐  T[62:0]  ┌──────────┐  ┌──────────┐ SWP, SWN ┌──────────────┐
+    CODE[9:0] ──▶│ decoder       │  B[3:0]   │ level    │  │ retimer  │─────────▶│ 63 MSB units │ OUTP ──┬── 400 Ω ── AVDD
+    CLK ────────▶│               │──────────▶│ shifters │─▶│ and      │          │ 4 LSB cells  │────────┴── 1 pF ─── AVSS
+    RST_N ──────▶│ rank table    │           └──────────┘  │ driver   │          │              │ OUTN ──┬── 400 Ω ── AVDD
+    SCLK, SDI ──▶│               │                         └────▲─────┘          │              │────────┴── 1 pF ─── AVSS
+    SLOAD ──────▶│ serial port   │                              │ CK, CKB        └──────▲───────┘
+                 │               │                              │                       │ VBN, VBC
+    SDO ◀────────│               │                       ┌──────┴──────┐         ┌──────┴───────┐
+    TABLE_OK ◀───└───────────────┘           CLK ───────▶│ clock block │         │ cascode bias │◀── IREF (64 µA)
+                                                         └─────────────┘         └──────────────┘
+
+The decoder registers CODE on the rising CLK and compares CODE[9:4] with the
+rank of each MSB unit in its active table. Unit u is on when CODE[9:4] is at
+least rank(u), and the four LSBs pass straight through. The thermometer and
+binary controls are registered on the falling CLK, shifted to AVDD, and
+captured by one retimer a cell on the next rising CK, so every cell switches
+about 1 ns after that CLK edge. Each cell's driver makes complementary gate
+levels whose crossing keeps at least one switch of the pair on. The bias block
+makes VBN and VBC from IREF with a replica of four units, so a unit carries a
+quarter of IREF.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 70
+
+   * - Pin
+     - Type
+     - Supply
+     - Function and levels
+   * - CODE[9:0]
+     - in
+     - DVDD
+     - Straight binary code, sampled on the rising CLK. CMOS levels, 0 to DVDD.
+   * - CLK
+     - in
+     - DVDD
+     - Sample clock, 100 MHz, 0 to DVDD. Drives the decoder and the clock
+       block, which shifts it to AVDD for the retimers. The benches drive it
+       through 50 Ω with 0.1 ns edges.
+   * - RST_N
+     - in
+     - DVDD
+     - Asynchronous reset, active low. Loads the natural order, clears the
+       shift register and drops TABLE_OK.
+   * - SCLK
+     - in
+     - DVDD
+     - Serial clock. SDI is shifted in on its rising edge while SLOAD is low.
+   * - SDI
+     - in
+     - DVDD
+     - Serial data.
+   * - SLOAD
+     - in
+     - DVDD
+     - Low to shift. High to check the image and copy it to the active table.
+   * - SDO
+     - out
+     - DVDD
+     - Last bit of the shift register, for read-back.
+   * - TABLE_OK
+     - out
+     - DVDD
+     - High while a checked, programmed table is active. Low after reset,
+       during a load, and after a rejected or abandoned load.
+   * - IREF
+     - in
+     - AVDD
+     - Reference current, 64 µA into the pin from a source to AVDD. The pin
+       sits at the bias diode's level (about 1.04 V at fast_hot). Full scale
+       is nominally 16 times IREF and is characterized at 64 µA only.
+   * - OUTP, OUTN
+     - out
+     - AVDD
+     - Current outputs, each with its on-chip 400 Ω to AVDD and 1 pF to AVSS.
+       An output falls from AVDD by about 0.41 V at full scale (1.024 mA ×
+       400 Ω at tt). Code 1023 steers 1023 µA to OUTP and code 0 steers it
+       to OUTN, so the differential output V(OUTN) − V(OUTP) rises with the
+       code.
+   * - AVDD
+     - supply
+     -
+     - 3.0 to 3.6 V. Analog core, retimers, drivers, clock block and loads.
+   * - DVDD
+     - supply
+     -
+     - 1.08 to 1.32 V. Decoder, and the DVDD side of the level shifters and
+       the clock block.
+   * - AVSS
+     - supply
+     -
+     - Ground of both domains.
+
+Conversion timing
+-----------------
+
+A code set up before rising CLK edge n is registered on that edge and reaches
+the outputs about 1 ns after edge n + 1, where the settling time is measured.
+The routed decoder is timed for a CLK period of 10 ns and an SCLK period of
+20 ns, with CODE and SDI changing between 0.1 ns and 2.0 ns after the rising
+edge of their own clock, and a 5 % derate at its slow and fast corners.
+
+Serial load
+-----------
+
+The switching order is an image of 63 ranks of six bits each, 378 bits in all.
+The rank of unit u is the code segment at which the unit turns on, and a valid
+image holds every rank from 1 to 63 exactly once. A load runs as follows:
+
+1. With SLOAD low, shift in the 378 bits on SDI, one on each rising SCLK edge.
+   The rank of unit 62 goes first and that of unit 0 last, each rank MSB first.
+2. Raise SLOAD. The shift register now holds still, so a stray SCLK edge cannot
+   change the image under check. CLK must run during the load. SLOAD is
+   synchronised to CLK, the checker marks eight ranks a cycle, and a valid
+   image is copied to the active table, which takes 11 CLK cycles in all.
+3. Keep SLOAD high for at least 13 CLK cycles, then read TABLE_OK. High
+   means that the new table is active. An earlier poll can still see the
+   previous table's TABLE_OK.
+4. Drop SLOAD. Wait four CLK cycles before the next SCLK edge, because the
+   shift register is released only once the synchronised SLOAD has fallen.
+
+::
+
+    SCLK      _|‾|_|‾|_ ... _|‾|______________________________________________________|‾|_
+    SDI       X r62[5] X r62[4] X ... X r0[0] X
+    SLOAD     __________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
+    CLK       _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|
+                                                |<-  13 CLK cycles  ->|<-  4 cycles ->|
+    TABLE_OK  old =====================================\_____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                                                                      ^ TABLE_OK read here
+
+An image with a rank of 0 or a repeated rank is rejected. The table that was
+active stays active and TABLE_OK stays low. Dropping SLOAD before the copy
+abandons the load with the same result. Note that TABLE_OK low therefore does
+not mean the natural order.
+
+SDO shows the last bit of the shift register, which is the first bit sent.
+Shifting a second image in pushes the first out at SDO in the order it was
+sent, so a host reads an image back by shifting it through twice and sampling
+SDO before each rising SCLK edge.
+
+RST_N low loads the natural order (rank(u) = u + 1), clears the shift register
+and drops TABLE_OK. The CLK domain leaves reset on the second CLK edge after
+RST_N rises, and the first SCLK edge must come at least four CLK cycles after
+RST_N rises. The table is held in flip-flops, so the host keeps the image and
+loads it again after every power-up and reset.
+
+Programming at test
+-------------------
+
+Each part is measured once, at 27 C with AVDD at 3.3 V and DVDD at 1.2 V:
+
+1. Reset the part, so that it runs the natural order, in which code 16(u + 1)
+   turns on unit u.
+2. Measure the differential output current IOUTP − IOUTN at the 64 codes 0,
+   16, 32, ..., 1008. Its 63 steps are the currents of units 0 to 62, in any
+   consistent unit.
+3. Write them to a file, one a line with unit 0 first, and run
+   ``tarseq-afps currents.txt --ranks ranks.txt --bits bits.txt`` (or
+   ``python3 -m tarseq.afps``). bits.txt holds the 378 bits in send order.
+   The tool prints unit_dnl_lsb, the largest unit error, and msb_inl_lsb, the
+   INL that the order leaves at the MSB codes. ``--order`` writes the units in
+   switching order.
+4. Store bits.txt with the part and load it as in the serial load above.
+
+The search follows the greedy sequence of Zeng and Chen, "New Sequence
+Switching and Layout Technique for High-Speed High-Accuracy Current-Steering
+DACs", Section II. It starts with the unit whose error is nearest half the
+largest one and then picks, at each step, a unit whose error drives the running
+INL back toward zero, which keeps the INL between DNL/2 and DNL. For example,
+units of 16.4, 15.9, 15.75, 16.15 and 15.8 µA have errors of +0.4, −0.1,
+−0.25, +0.15 and −0.2 LSB. The search switches units 4, 0, 2, 1 and 3, and the
+running INL is −0.2, +0.2, −0.05, −0.15 and 0 LSB.
+
+The order is measured at 27 C and held fixed over supply and temperature. The
+characteristics below include the drift of the unit errors from the 27 C
+measurement to each corner.
+
+Electrical characteristics
+--------------------------
+
+Min and Max are taken over the corners and mismatch samples of the run. Typ
+is the tt figure, or the median of the tt samples, and a row measured at one
+point gives Typ alone. The Limit column holds the locked limits of the
+sign-off, and a stretch row gates nothing. The Source column says what was
+simulated.
+
+* Extracted array: transistors, with the drawn MSB source array from its
+  extracted layout (capacitance only, with the resistance of its drawn AVSS
+  return in series) and every other analog block as a schematic with estimated
+  wire loads. Where a bench needs the decoder, it runs in ngspice through
+  d_cosim.
+* Schematic: the driver and clock block as schematics.
+* Model: the real-number model, with its parameters from block runs at the
+  same corner and sample.
+* Logic (RTL): the decoder's self-checking testbench in Icarus Verilog.
+* Routed decoder: the decoder after the kit's OpenROAD flow.
+
+.. include:: datasheet/characteristics.rst
+
+The power row is set at tt only. The printed figures give the same activity at
+the other corners. The decoder's share is OpenSTA's figure with the typical
+Liberty at every corner. No noise figure is given, because no bench estimates
+one.
+
+Typical performance curves
+--------------------------
+
+.. figure:: datasheet/linearity.png
+
+   Static INL and DNL of the sample with the largest INL of the run, in the
+   natural order and after programming, with the 0.75 LSB limits dashed.
+   Extracted array.
+
+.. figure:: datasheet/settling.png
+
+   Full-scale steps of the whole circuit at the three corners, each followed by
+   100 ns with CLK stopped. The error is in the LSB of each corner's own rested
+   span, from the rising CLK edge, and the legend gives each step's settling
+   time to 0.5 LSB. Extracted array.
+
+.. figure:: datasheet/spectrum.png
+
+   Output spectrum of a tone of 199 cycles in 4096 codes at 100 MS/s, in the
+   first Nyquist zone, at tt, sample 1. Model.
+
+.. figure:: datasheet/model_agreement.png
+
+   Static INL of the model and of the transistors at three codes of every MSB
+   segment (0, 7 and 15 within the segment), at tt, sample 1. Model against
+   extracted array.
+
+.. figure:: tarseq_msb_sources.png
+
+   Drawn MSB source array, each quarter device coloured by its unit and the
+   dummies grey. Layout from ``make layout``, not from the sign-off run.
+
+.. figure:: tarseq_decoder_routed.png
+
+   Routed decoder. Layout from ``make decoder-flow``, not from the sign-off
+   run.
+
+How the figures were made
+-------------------------
+
+The sign-off run is ``signoff run signoff/tarseq.toml``, which simulates every
+analog bench at the three corners of the table above, with fixed mismatch seeds
+where a row asks for samples. The linearity bench measures each sample's units
+at 27 C, runs the search, loads the order through the serial port and sweeps
+the codes at the corner, as a part is programmed at test and then used. ``make datasheet`` then runs
+``python3 -m tarseq.datasheet build/signoff/tarseq`` (set ``SIGNOFF_RUN`` for
+another run folder). The script reads the run's table of row values, the
+printed figures in each bench's log, the linearity curves of the sample with
+the largest INL, the function bench's settling records, and the model's
+spectrum and INL comparison at tt sample 1. It takes the corners and limits
+from the sign-off configuration and its locked limits, and writes
+characteristics.rst and the four plots into doc/datasheet/. A missing or
+unreadable input stops it with an error, so a table or plot is never left
+empty.

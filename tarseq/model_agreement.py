@@ -1,0 +1,71 @@
+"""Model agreement command bench: the model's static INL against the transistors', code by code.
+
+The model's parameters come from the held block runs, the table from the 27 C natural
+sweep on the same sample, and the transistors' levels from a deck of their own at the
+corner, at the MSB codes and inside every segment. Both decks print the sentinel.
+"""
+
+import subprocess
+import sys
+
+import numpy as np
+
+from tarseq import afps, benchrun, measure, model_blocks, rawfile
+from tarseq.benchrun import BenchError
+
+ROOT = benchrun.ROOT
+LEVELS_BUILD = ROOT / "build" / "model" / "model_levels.vvp"
+
+
+def model_levels(folder, parameters, ranks):
+    log = model_blocks.run_model(folder, LEVELS_BUILD, parameters, afps.serial_bits(ranks), "model.log")
+    codes, levels = model_blocks.read_levels(log)
+    if not np.array_equal(codes, np.arange(measure.CODES)):
+        raise BenchError("the model did not print every code once")
+    return levels[:, 0] - levels[:, 1]
+
+
+def main():
+    try:
+        folder, header, netlist = benchrun.context()
+        vdd, _ = model_blocks.environment()
+
+        _, parameters, sequence, sentinel_blocks = model_blocks.block_runs(folder, header, netlist, vdd)
+        (folder / "ranks.txt").write_text("".join(f"{rank}\n" for rank in sequence.ranks))
+
+        transistors = benchrun.simulate(folder, "transfer", model_blocks.transfer_deck(header, netlist, sequence.ranks),
+                                        minutes=20, plots=model_blocks.TRANSFER_PLOTS)
+        sentinel_transfer = model_blocks.sentinel(transistors)
+        model_blocks.check_sentinels(sentinel_blocks, sentinel_transfer)
+        codes = np.array(model_blocks.inside_codes())
+        levels = transistors["codes"]["i(vlp)"] - transistors["codes"]["i(vln)"]
+        if levels.size != codes.size:
+            raise BenchError("the transistor sweep is incomplete")
+        transistor_inl = measure.inl_at(codes, levels)
+
+        model = model_levels(folder, parameters, sequence.ranks)
+        model_inl, _ = measure.inl_dnl(model)
+        difference, worst = measure.inl_difference(model_inl[codes], transistor_inl)
+        np.savetxt(folder / "inl.csv", np.column_stack([codes, transistor_inl, model_inl[codes]]),
+                   delimiter=",", header="code,transistor_inl_lsb,model_inl_lsb", comments="", fmt=["%d", "%.6f", "%.6f"])
+    except (KeyError, ValueError, BenchError, afps.AfpsError, measure.MeasureError, rawfile.RawError, OSError,
+            subprocess.TimeoutExpired) as error:
+        print(f"model_agreement: {error}", file=sys.stderr)
+        return 2
+
+    benchrun.report({
+        "inl_difference_lsb": f"{difference:.4f}",
+        "inl_difference_code": int(codes[worst]),
+        "model_inl_lsb": f"{np.max(np.abs(model_inl)):.4f}",
+        "transistor_inl_lsb": f"{np.max(np.abs(transistor_inl)):.4f}",
+        "model_full_scale_ma": f"{parameters.full_scale() * 1e3:.5f}",
+        "model_rout_mohm": f"{parameters.output_resistance() / 1e6:.2f}",
+        "sentinel_unit0_ua": f"{sentinel_blocks[0] * 1e6:.6f}",
+        "sentinel_lsb3_ua": f"{sentinel_blocks[1] * 1e6:.6f}",
+        "codes_compared": codes.size,
+    })
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -89,6 +89,41 @@ core puts 0.0895 Ω in series with the array's AVSS: the strap to the pin (0.2 s
 TopMetal1 at 0.018 Ω/sq) plus the largest further drop in the grid, taken as if every
 unit saw it. At 1.0 mA that is 0.090 mV, 0.0064 LSB at every MSB carry at slow_cold.
 
+## Real-number model
+
+model/tarseq_model.sv is the converter in SystemVerilog with real outputs. The decoder
+inside it is rtl/tarseq_decoder.sv itself, serial port included. Its thermometer and binary
+outputs are retimed on the rising CLK, as the drivers do, and turned into the two output
+currents by the equations at the head of tarseq_model_levels: each cell adds its measured
+current to OUTP when on and takes it from OUTN, an on cell adds a conductance in proportion
+to its current and an off cell a fixed one, and each output is solved on its load line.
+Each new level is reached after the fitted switching delay along the fitted output pole.
+
+Every parameter comes from a block run that the bench makes at the same corner and sample
+(tarseq/model_blocks.py), and the file model_parameters.txt holds them one name and value a
+line:
+
+| Parameter | Block run |
+|---|---|
+| unit0_a to unit62_a, lsb0_a to lsb3_a | Each cell turned on alone, both outputs held 0.2 V below AVDD, read at OUTP |
+| base_p_a, base_n_a | The same run with every cell off |
+| g_on_s_per_a, g_off_s | Slopes of OUTN's and OUTP's currents with every cell off, each output stepped ±0.2 V |
+| load_p_ohm, load_n_ohm, hold_v, avdd_v | The loads' currents at the held level |
+| delay_ns, tau_ns | Unit 0 switched by one driver and the clock block, with the rest of the core held half on, fitted on both steps |
+
+The static decks expand the steering core and then both loads in the same order as the
+compared transistor deck, so they draw the same die, and both print unit 0's and the 8 µA
+cell's current as a sentinel (review case V7). The model agreement bench compares the
+model's INL with the transistors' at the 64 MSB codes and at 16k + 7 and 16k + 15, each as a
+DC operating point at the corner after the table found at 27 C. The spectrum bench plays a
+tone of 199 cycles in 4,096 codes (4.858 MHz) and takes the SFDR from the model's output
+sampled 16 times a CLK period, in the converter's first Nyquist zone.
+
+To run the model on its own, build it with `make model` (Icarus Verilog 13) and give it a
+spectrum run folder of a sign-off, which holds the three input files:
+
+    make model-run MODEL_RUN=build/signoff/tarseq/spec/spectrum/tt_sample_1
+
 ## Error budget
 
 `tarseq-budget` sizes the unit from the kit's mismatch parameters (A_VT 7 mV·µm, A_β 0.5 %·µm,
@@ -147,12 +182,14 @@ Run the tests:
 | spice/ | One hand-written subcircuit a leaf cell, and tarseq_core.spice, the generated wiring |
 | layout/ | The drawn MSB source array's script and the script that plots it |
 | rtl/ | The decoder and its d_cosim wrapper |
-| benches/ | ngspice decks, the decoder's Icarus testbench, the OpenSTA power script |
-| tarseq/ | AFPS search, error budget, measurements, the function and linearity command benches |
-| tests/ | pytest cases, and planted faults in tests/faults |
+| model/ | The real-number model of the converter in SystemVerilog |
+| flow/ | The decoder's configuration and script for the kit's OpenROAD flow |
+| benches/ | ngspice decks, the Icarus testbenches of the decoder and the model, the OpenSTA power script, the flow bench |
+| tarseq/ | AFPS search, error budget, measurements, the command benches, the model's block runs and the datasheet generator |
+| tests/ | pytest cases, test inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | The two configurations, the copies of the locked limits, and the pending list |
 | crossings/ | The corner crossings, run outside CI by `make crossings` |
-| doc/ | Design review, design notes, the crossings' figures and the array plot |
+| doc/ | Datasheet, design review, design notes, the crossings' figures and the plots |
 
 ## Tools
 
@@ -162,6 +199,11 @@ Run the tests:
 | `tarseq-budget` | Pelgrom error budget of the unit at slow_cold, with the LSB array, the AVSS drop, the expected worst carry DNL and the area that intrinsic accuracy would need |
 | `make layout` | Draws build/gds/tarseq_msb_sources.gds (part of `make all`) |
 | `make crossings` | Runs the shortest bench of each block at the five corner crossings |
+| `make model` | Builds the model's two Icarus testbenches (part of `make all`) |
+| `make model-run MODEL_RUN=F` | Runs the model on its own through the spectrum testbench, from the parameters, table and tone codes of one spectrum run folder F, and prints its SFDR |
+| `make model-check` | Runs the model's block runs at tt without mismatch and holds the model's full scale and output resistance to their limits |
+| `make decoder-flow` | Places and routes the decoder with the kit's OpenROAD flow into build/flow |
+| `make datasheet SIGNOFF_RUN=F` | Writes the datasheet's plots and characteristics table from a sign-off run folder F |
 | `tarseq-measure LEVELS` | INL and DNL of a transfer in its own differential LSB |
 
 The serial image holds the 63 ranks, six bits each. It is sent unit 62 first, each rank MSB
