@@ -1,8 +1,9 @@
 Tarseq 10-bit 100 MS/s current-steering DAC
 ============================================
 
-Every table and plot below comes from the sign-off run of commit <commit> (CI,
-<date>), unless its caption names another source.
+Every table and plot below comes from one sign-off run, ``signoff run
+signoff/tarseq.toml`` on commit 7650b4d (this repository's build folder on an
+8-core machine, 21 December 2026), unless its caption names another source.
 
 Description
 -----------

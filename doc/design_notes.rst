@@ -242,3 +242,19 @@ The transfer sweep passes through gmin stepping
    so the sweep was left as it is. The sentinel agrees within 1e-4 and the
    model agrees within 0.001 LSB at every sample, so the stepping does not move
    the levels by a figure that the row can see.
+
+Decoder flow
+------------
+
+Detailed routing stalled on the mux cells' pins
+   At 45 % utilisation and a placement density of 0.60, the detailed router's
+   first pass took 5.8 CPU-minutes and left 1,813 violations, most of them on
+   the Metal2 pin vias of the dense a22oi and a221oi cells. A utilisation of
+   35 to 40 % with cell padding still left about 1,600, and keeping those
+   cells out of synthesis made it worse (2,043). A larger global-routing
+   adjustment on Metal2 and Metal3 halved the count. One access point a pin
+   (``-min_access_points 1``, for the detailed router in DETAILED_ROUTE_ARGS
+   and for global routing in a pre-route hook, since the flow has no variable
+   for it there) brought detailed routing to about 1.5 CPU-minutes and
+   routed clean after six iterations. The flow now runs at 40 % utilisation,
+   a density of 0.50 and one site of padding.

@@ -21,8 +21,9 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit d317db9 with an empty HOME
-(`signoff run` of signoff/tarseq.toml and signoff/msb_sources.toml), with the kit's PSP
+The figures come from `signoff run signoff/tarseq.toml` on commit 7650b4d, which ended
+SIGNOFF PASS with every row met and all four planted faults caught, and from `.ci/run` on
+a clean clone of commit d317db9 for signoff/msb_sources.toml. Both use the kit's PSP
 models at the three locked corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
 passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The MSB source array is simulated
 from its extracted layout (capacitance only) in every bench. The other blocks are
@@ -43,11 +44,14 @@ mismatch samples at each corner.
 | Largest settled lv terminal voltage, V (lv_settled) | ≤ 1.32 | 1.20 | 1.08 | 1.32 | schematic (driver, clock block) |
 | Largest instantaneous lv terminal voltage, V (lv_peak) | ≤ 1.6 | 1.239 | 1.144 | 1.345 | schematic (driver, clock block) |
 | Largest settled hv terminal voltage, V (hv_settled) | ≤ 3.6 | 3.3 | 3.0 | 3.6 | schematic (driver, clock block) |
-| Decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
-| Model agreement, SFDR, decoder slack and routing | | not built yet | | | |
+| Model INL against the transistors' INL, code by code, LSB (model_agreement, 3 samples) | ≤ 0.2 | 0.0004 | 0.0008 | 0.0004 | model against extracted array, other blocks schematic |
+| SFDR, 4.86 MHz tone at 100 MS/s, dBc (sfdr, stretch, 3 samples) | ≥ 62 | 82.21 | 81.45 | 82.19 | model |
+| Decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and model in Icarus |
+| Decoder setup and hold slack at its slow and fast corners, 5 % derate, ns | ≥ 0 | 1.324, 0.080 | | | routed decoder, OpenSTA |
+| Decoder routing violations | 0 | 0 | | | routed decoder |
 
-The last three rows of the first group and the unit_error row are the project's own, not
-the specification's. The full_scale bench also prints, from the drawn array's ports only:
+The three stress rows and the unit_error row are the project's own, not the
+specification's. The full_scale bench also prints, from the drawn array's ports only:
 
 | Figure (full_scale bench) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -60,6 +64,34 @@ The power row is set at the typical corner only. At fast_hot the same activity d
 Liberty at every corner. At fast_hot the lv devices see 1.32 V settled, exactly DVDD, and
 are above 1.32 V for 13.5 ns in all of the stress bench's 30 ns window (lv_time_above_ns),
 mostly by a few millivolts of coupling on nodes at DVDD, and at most 1.345 V.
+
+The model's parameters from the block runs of sample 1 (spectrum and model_agreement
+benches):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Model full scale, mA | 1.0254 | 1.0253 | 1.0261 |
+| Model output resistance with every cell on one output, MΩ | 66.6 | 59.9 | 77.3 |
+| Switching delay from the CLK edge, ns | 0.882 | 1.075 | 0.869 |
+| Output time constant, ns | 0.445 | 0.533 | 0.359 |
+
+The SFDR is set by quantisation: the same tone through ideal 10-bit levels gives 82.1 dBc,
+and the model's static levels of slow_cold sample 2 give 81.5 dBc. The cascode-gate fault
+(tests/faults/cascode_gate.patch) takes full scale to 0.832 to 0.887 mA and the output
+resistance to 1.46 to 1.62 MΩ. signoff catches it on the full_scale row, and again through
+`make model-check`, where the model's full scale reads 0.861 mA and its output resistance
+1.62 MΩ.
+
+The decoder is routed by the kit's OpenROAD flow (flow/tarseq_decoder, `make decoder-flow`)
+on a die of 471 µm × 471 µm at 40 % utilisation, 3,979 cells after synthesis, and timed
+with OpenSTA on the routed database, one corner's Liberty at a time
+(slow_1p08V_125C and fast_1p32V_m40C). The worst setup path is the half-cycle rank compare
+into T at the slow corner and the worst hold path CODE into its register at the fast
+corner. Two limits of this timing are known. Both corners use the flow's one nominal RC
+extraction, and the Liberty comes from the kit while the cell LEF and GDS are the flow's
+own platform copies, one kit revision older.
+
+![Routed decoder](doc/tarseq_decoder_routed.png)
 
 signoff/msb_sources.toml passes DRC (the kit's KLayout deck), LVS (252 quarters and 65
 ports match, the 72 dummies dropped as shorted) and extraction, and its planted layout
@@ -156,9 +188,10 @@ of the limit at slow_cold, against the 20 % asked.
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code
-models, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA (`sta`) and `signoff`, the
-project's sign-off command, and KLayout's Python module (the `klayout` package) for the
-drawn array. Only a run whose last line is `SIGNOFF PASS` is signed off;
+models, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA (`sta`), OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) for the decoder's flow,
+KLayout, and `signoff`, the project's sign-off command. The drawn array needs KLayout's
+Python module (the `klayout` package). Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item stands on the pending list (signoff/pending).
 
 Set up, build and run the sign-off of the whole converter:
@@ -212,21 +245,25 @@ reads TABLE_OK, and after SLOAD falls it waits four CLK cycles before the next S
 
 ## CPU time
 
-Each ngspice run uses one thread. The `.ci/run` of commit d317db9 on this 8-core machine
-took 17.6 minutes and 94.0 CPU-minutes (user time of all its processes, builds and tests
-included). signoff/tarseq.toml took 16.9 minutes and 91.6 CPU-minutes, signoff/msb_sources.toml
-27 seconds and 2.2 CPU-minutes. The `.ci/run` of commit 7d34038, which changed only
-tests, documents and a comment, gave the same figures in 16.3 minutes and 87.2 CPU-minutes.
-The project's line is 30 minutes on 8 cores and 110
-CPU-minutes, and 160 CPU-minutes once the model's benches are in, so that a 2-core machine
-stays inside CI's 120 minutes.
+Each ngspice run uses one thread. `signoff run signoff/tarseq.toml` on commit 7650b4d took
+19.6 minutes on this 8-core machine and 134 CPU-minutes (user and system time of all its
+processes). signoff/msb_sources.toml took 27 seconds and 2.2 CPU-minutes in the `.ci/run` of
+commit d317db9. The project's line is 30 minutes on 8 cores and 160 CPU-minutes, so that a
+2-core machine stays inside CI's 120 minutes.
 
-The command benches print their own ngspice CPU time (simulation_cpu_s). In that run:
+The command benches print their own simulation CPU time (simulation_cpu_s, ngspice and
+Icarus). In that run:
 
 | Bench | Runs | Each | Sum | Budget |
 |---|---|---|---|---|
-| function (code run, settling run) | 3 | 963 to 998 s | 49.2 CPU-min | 60 CPU-min |
-| linearity (static deck, corner deck) | 30 | 57 to 110 s, 75 s mean | 37.5 CPU-min | 40 CPU-min |
+| function (code run, settling run) | 3 | 1,092 to 1,148 s | 56.4 CPU-min | 60 CPU-min |
+| linearity (static deck, corner deck) | 30 | 65 to 95 s, 79 s mean | 39.7 CPU-min | 40 CPU-min |
+| model_agreement (block deck, transistor deck, model) | 9 | 40 to 87 s, 68 s mean | 10.2 CPU-min | 30 CPU-min with spectrum |
+| spectrum (block deck, settling deck, model) | 9 | 73 to 102 s, 90 s mean | 13.5 CPU-min | |
+| decoder_flow (synthesis to routing, two timing runs) | 1 | about 4 CPU-min alone | | 12 CPU-min with decoder |
+
+A run's CPU time grows with the load of the machine. The function bench took 963 to 998 s
+a run in the `.ci/run` of commit d317db9, with fewer benches beside it.
 
 The function bench's code run takes about 70 % of its time, at some 250 time points for
 every CLK cycle, because the clock tree and all 67 retimers switch on every edge. Setting
