@@ -90,9 +90,9 @@ model-run: build/model/model_spectrum.vvp
 		+serial_bits=$(abspath $(MODEL_RUN))/serial_bits.txt +tone=$(abspath $(MODEL_RUN))/tone.txt
 	$(PYTHON) -m tarseq.spectrum --samples build/model/run/samples.txt
 
-build/model/%.vvp: benches/%_tb.sv $(MODEL_SOURCES)
+build/model/%.vvp: benches/%_tb.sv $(MODEL_SOURCES) benches/model_table_load.svh
 	mkdir -p build/model
-	iverilog -g2012 -s $*_tb -o $@ $^ $(STDCELL_MODELS) 2>$@.log; \
+	iverilog -g2012 -I benches -s $*_tb -o $@ $< $(MODEL_SOURCES) $(STDCELL_MODELS) 2>$@.log; \
 	status=$$?; grep -v "$(IFNONE)" $@.log >&2; exit $$status
 
 # Drawn MSB source array

@@ -98,7 +98,7 @@ def static_deck(title, header, netlist, ranks, code, control):
     """The steering core and both loads, driven from a code source.
 
     code is the expression of node code in v(index). Each output reaches its load
-    through a current meter and can be held at hold_v through rhold, which the
+    through a current meter and can be held at hold_v through rhp and rhn, which the
     control lines set to 1 mohm or 1 Tohm."""
     swp = " ".join(f"swp{unit}" for unit in range(UNITS))
     swn = " ".join(f"swn{unit}" for unit in range(UNITS))
