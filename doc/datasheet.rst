@@ -4,6 +4,8 @@ Tarseq 10-bit 100 MS/s current-steering DAC
 Every table and plot below comes from one sign-off run, ``signoff run
 signoff/tarseq.toml`` on commit 7650b4d (this repository's build folder on an
 8-core machine, 21 December 2026), unless its caption names another source.
+The ``.ci/run`` of commit fa0d48a on a clean clone gave the same table of
+values.
 
 Description
 -----------

@@ -231,7 +231,9 @@ these repairs.
        the compared sweep, and the transistors are measured at 16k + 7 and
        16k + 15 as well as at the MSB codes.
      - linearity (sentinel_static_ua, sentinel_corner_ua); model_agreement
-       (sentinel_unit0_ua, sentinel_lsb3_ua) at 3 samples of every corner
+       (sentinel_unit0_ua, sentinel_lsb3_ua) at 3 samples of every corner,
+       whose nine runs in the ``.ci/run`` of commit fa0d48a all passed the
+       sentinel and agreed within 0.0008 LSB
 
 Placement is not seen by LVS, which accepts any swap of quarters between
 units. tests/test_layout.py reads the drawn GDS and checks that every unit's

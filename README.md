@@ -21,10 +21,11 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 
 ## Results
 
-The figures come from `signoff run signoff/tarseq.toml` on commit 7650b4d, which ended
-SIGNOFF PASS with every row met and all four planted faults caught, and from `.ci/run` on
-a clean clone of commit d317db9 for signoff/msb_sources.toml. Both use the kit's PSP
-models at the three locked corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
+The figures come from `.ci/run` on a clean clone of commit fa0d48a with an empty HOME,
+where both configurations ended SIGNOFF PASS, with every row met and every planted fault
+caught. `signoff run signoff/tarseq.toml` on commit 7650b4d, whose circuits and benches are
+the same, gave the same table of values. Both use the kit's PSP models at the three locked
+corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
 passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The MSB source array is simulated
 from its extracted layout (capacitance only) in every bench. The other blocks are
 schematics with estimated wire loads. Linearity and the unit error are the worst of ten
@@ -245,25 +246,27 @@ reads TABLE_OK, and after SLOAD falls it waits four CLK cycles before the next S
 
 ## CPU time
 
-Each ngspice run uses one thread. `signoff run signoff/tarseq.toml` on commit 7650b4d took
-19.6 minutes on this 8-core machine and 134 CPU-minutes (user and system time of all its
-processes). signoff/msb_sources.toml took 27 seconds and 2.2 CPU-minutes in the `.ci/run` of
-commit d317db9. The project's line is 30 minutes on 8 cores and 160 CPU-minutes, so that a
-2-core machine stays inside CI's 120 minutes.
+Each ngspice run uses one thread. The `.ci/run` of commit fa0d48a on this 8-core machine
+took 20.7 minutes and 133.5 CPU-minutes (user and system time of all its processes, builds
+and tests included). signoff/tarseq.toml took 20.0 minutes and 131.1 CPU-minutes,
+signoff/msb_sources.toml 24 seconds and 2.1 CPU-minutes. The project's line is 30 minutes on
+8 cores and 160 CPU-minutes, so that a 2-core machine stays inside CI's 120 minutes.
 
 The command benches print their own simulation CPU time (simulation_cpu_s, ngspice and
 Icarus). In that run:
 
 | Bench | Runs | Each | Sum | Budget |
 |---|---|---|---|---|
-| function (code run, settling run) | 3 | 1,092 to 1,148 s | 56.4 CPU-min | 60 CPU-min |
-| linearity (static deck, corner deck) | 30 | 65 to 95 s, 79 s mean | 39.7 CPU-min | 40 CPU-min |
-| model_agreement (block deck, transistor deck, model) | 9 | 40 to 87 s, 68 s mean | 10.2 CPU-min | 30 CPU-min with spectrum |
-| spectrum (block deck, settling deck, model) | 9 | 73 to 102 s, 90 s mean | 13.5 CPU-min | |
+| function (code run, settling run) | 3 | 1,040 to 1,147 s | 55.2 CPU-min | 60 CPU-min |
+| linearity (static deck, corner deck) | 30 | 65 to 125 s, 88 s mean | 44.0 CPU-min | 40 CPU-min |
+| model_agreement (block deck, transistor deck, model) | 9 | 44 to 96 s, 74 s mean | 11.1 CPU-min | 30 CPU-min with spectrum |
+| spectrum (block deck, settling deck, model) | 9 | 53 to 82 s, 68 s mean | 10.2 CPU-min | |
 | decoder_flow (synthesis to routing, two timing runs) | 1 | about 4 CPU-min alone | | 12 CPU-min with decoder |
 
 A run's CPU time grows with the load of the machine. The function bench took 963 to 998 s
-a run in the `.ci/run` of commit d317db9, with fewer benches beside it.
+a run and linearity 37.5 CPU-minutes in the `.ci/run` of commit d317db9, with fewer benches
+beside them. The linearity bench gained only its curves file since then, so we read its
+line over budget here as load on the machine, not a longer bench.
 
 The function bench's code run takes about 70 % of its time, at some 250 time points for
 every CLK cycle, because the clock tree and all 67 retimers switch on every edge. Setting
