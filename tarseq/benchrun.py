@@ -48,6 +48,13 @@ def wrap(text):
     return "\n".join([lines[0]] + ["+ " + line for line in lines[1:]])
 
 
+def steering_instance(units=63):
+    """The steering core on nodes swpU, swnU, swplB, swnlB, iref, outp and outn."""
+    swp = " ".join(f"swp{unit}" for unit in range(units))
+    swn = " ".join(f"swn{unit}" for unit in range(units))
+    return wrap(f"xsteer {swp} {swn} swpl0 swpl1 swpl2 swpl3 swnl0 swnl1 swnl2 swnl3 iref outp outn avdd 0 tarseq_steering")
+
+
 def vector_text(events, pins):
     """d_source lines from changes by time: each line holds every pin's state."""
     state, lines = {}, ["* time " + " ".join(pins)]

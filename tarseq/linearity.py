@@ -87,10 +87,8 @@ class Stimulus:
 
 
 def _steering():
-    swp = " ".join(f"swp{unit}" for unit in range(UNITS))
-    swn = " ".join(f"swn{unit}" for unit in range(UNITS))
     return "\n".join([
-        benchrun.wrap(f"xsteer {swp} {swn} swpl0 swpl1 swpl2 swpl3 swnl0 swnl1 swnl2 swnl3 iref outp outn avdd 0 tarseq_steering"),
+        benchrun.steering_instance(UNITS),
         "xloadp outp_l avdd 0 tarseq_load",
         "xloadn outn_l avdd 0 tarseq_load",
         "vmp outp_l outp 0",

@@ -83,6 +83,12 @@ def inl_difference(inl_a, inl_b):
     return float(difference[worst]), worst
 
 
+def power_spectrum(samples):
+    """Power of each bin of a real record, with its mean removed."""
+    samples = _array(samples, "samples")
+    return np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+
+
 def sfdr(samples, cycles, bins_per_nyquist=None):
     """SFDR in dBc of a coherent record and the worst spur's bin.
 
@@ -96,7 +102,7 @@ def sfdr(samples, cycles, bins_per_nyquist=None):
     top = count // 2 if bins_per_nyquist is None else int(bins_per_nyquist)
     if not 0 < cycles < top <= count // 2:
         raise MeasureError("cycles: the tone must lie inside the searched band")
-    power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    power = power_spectrum(samples)
     spurs = power[1:top + 1].copy()
     spurs[cycles - 1] = 0
     worst = int(np.argmax(spurs)) + 1

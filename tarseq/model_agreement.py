@@ -30,7 +30,7 @@ def main():
         folder, header, netlist = benchrun.context()
         vdd, _ = model_blocks.environment()
 
-        _, parameters, sequence, sentinel_blocks = model_blocks.block_runs(folder, header, netlist, vdd)
+        parameters, sequence, sentinel_blocks = model_blocks.block_runs(folder, header, netlist, vdd)
         (folder / "ranks.txt").write_text("".join(f"{rank}\n" for rank in sequence.ranks))
 
         transistors = benchrun.simulate(folder, "transfer", model_blocks.transfer_deck(header, netlist, sequence.ranks),

@@ -100,10 +100,7 @@ def static_deck(title, header, netlist, ranks, code, control):
     code is the expression of node code in v(index). Each output reaches its load
     through a current meter and can be held at hold_v through rhp and rhn, which the
     control lines set to 1 mohm or 1 Tohm."""
-    swp = " ".join(f"swp{unit}" for unit in range(UNITS))
-    swn = " ".join(f"swn{unit}" for unit in range(UNITS))
-    steering = benchrun.wrap(f"xsteer {swp} {swn} swpl0 swpl1 swpl2 swpl3 swnl0 swnl1 swnl2 swnl3 "
-                             "iref outp outn avdd 0 tarseq_steering")
+    steering = benchrun.steering_instance(UNITS)
     # The 1 Tohm shunts give PSP's internal nodes a DC path, as in the linearity bench
     return f"""{title}
 .include {header}
@@ -283,10 +280,7 @@ def settling_deck(header, netlist, vdd, dvdd):
     for bit in range(LSB_BITS):
         gates.append(f"bgpl{bit} swpl{bit} 0 v = 0")
         gates.append(f"bgnl{bit} swnl{bit} 0 v = v(avdd)")
-    swp = " ".join(f"swp{unit}" for unit in range(UNITS))
-    swn = " ".join(f"swn{unit}" for unit in range(UNITS))
-    steering = benchrun.wrap(f"xsteer {swp} {swn} swpl0 swpl1 swpl2 swpl3 swnl0 swnl1 swnl2 swnl3 "
-                             "iref outp outn avdd 0 tarseq_steering")
+    steering = benchrun.steering_instance(UNITS)
     rise, fall = SETTLE_EDGES
     return f"""model settling run
 .include {header}
@@ -388,7 +382,7 @@ def environment():
 
 def block_runs(folder, header, netlist, vdd):
     found = benchrun.simulate(folder, "blocks", block_deck(header, netlist, vdd), minutes=20, plots=BLOCK_PLOTS)
-    return found, parameters(found, vdd), trim_sequence(found), sentinel(found)
+    return parameters(found, vdd), trim_sequence(found), sentinel(found)
 
 
 def settling_run(folder, header, netlist, vdd, dvdd):

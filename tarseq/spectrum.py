@@ -53,7 +53,7 @@ def main(argv=None):
         folder, header, netlist = benchrun.context()
         vdd, dvdd = model_blocks.environment()
 
-        _, parameters, sequence, _ = model_blocks.block_runs(folder, header, netlist, vdd)
+        parameters, sequence, _ = model_blocks.block_runs(folder, header, netlist, vdd)
         parameters.settling = model_blocks.settling_run(folder, header, netlist, vdd, dvdd)
 
         (folder / "tone.txt").write_text("".join(f"{code:03x}\n" for code in tone_codes()))
@@ -63,7 +63,7 @@ def main(argv=None):
         sfdr, spur_mhz = record_sfdr(samples)
 
         # First Nyquist zone, in dB to the tone, for the datasheet
-        power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+        power = measure.power_spectrum(samples)
         bins = np.arange(1, RECORD // 2 + 1)
         np.savetxt(folder / "spectrum.csv", np.column_stack([bins * CLOCK_MHZ / RECORD,
                    10 * np.log10(power[bins] / power[CYCLES] + 1e-30)]),
