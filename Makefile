@@ -80,6 +80,20 @@ model: $(MODEL_BENCHES)
 model-check:
 	$(PYTHON) -m tarseq.model_check build/model/check
 
+.PHONY: model-agreement-check
+
+# The agreement bench at the typical corner and one mismatch sample, held to the project's row
+model-agreement-check: build/model/model_levels.vvp
+	$(PYTHON) -m tarseq.model_check --agreement build/model/agreement
+
+# Dynamics
+
+.PHONY: dynamics-check
+
+# A short tone on the steering core with one driver's gate waveforms, held to the residual row
+dynamics-check:
+	$(PYTHON) -m tarseq.dynamics --check build/dynamics/check
+
 # The model on its own: the tone record of one spectrum run, from its parameters, table and codes
 MODEL_RUN ?= build/signoff/tarseq/spec/spectrum/tt_sample_1
 

@@ -7,7 +7,7 @@ out=build/crossings
 mkdir -p "$out"
 
 jobs=()
-for corner in fast_hot_low slow_cold_high slow_bcs fast_wcs slow_hot_wcs; do
+for corner in fast_hot_low slow_cold_high slow_cold_split slow_bcs fast_wcs slow_hot_wcs; do
     for bench in full_scale output_resistance stress; do
         jobs+=("crossings/tarseq.toml $bench $corner")
     done

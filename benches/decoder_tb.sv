@@ -7,11 +7,17 @@ module decoder_tb;
     localparam int UNITS = 63;
     localparam int CELLS = UNITS + 4;
     localparam int IMAGE_BITS = 6 * UNITS;
+    localparam int FRAME_BITS = IMAGE_BITS + 6;
     localparam int LOAD_CYCLES = 11;
     localparam int POLL_CYCLES = 13;
     localparam int SETTLE_CYCLES = 4;
+    localparam int READ_CYCLES = 4;
+
+    // CRC of the natural order's image, from the known-answer test of serial_bits
+    localparam logic [5:0] NATURAL_CRC = 6'b001100;
 
     typedef logic [IMAGE_BITS-1:0] image_t;
+    typedef logic [FRAME_BITS-1:0] frame_t;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -64,7 +70,7 @@ module decoder_tb;
 
     // Watchdog
     initial begin
-        #2ms;
+        #5ms;
         failures++;
         $display("FAIL: watchdog");
         $display("failures = %0d", failures);
@@ -117,6 +123,66 @@ module decoder_tb;
         with_rank = image;
         with_rank[6*unit +: 6] = rank;
     endfunction
+
+    function automatic image_t with_swap(input image_t image, input int first_unit,
+                                         input int second_unit);
+        with_swap = with_rank(image, first_unit, rank_of(image, second_unit));
+        with_swap = with_rank(with_swap, second_unit, rank_of(image, first_unit));
+    endfunction
+
+    // CRC-6, x^6 + x + 1, register from zero, the image in send order
+    function automatic logic [5:0] crc_of(input image_t image);
+        logic [5:0] crc;
+        logic       feedback;
+        crc = '0;
+        for (int k = IMAGE_BITS - 1; k >= 0; k--) begin
+            feedback = crc[5] ^ image[k];
+            crc = {crc[4:0], 1'b0} ^ {4'd0, feedback, feedback};
+        end
+        return crc;
+    endfunction
+
+    // Frame in send order from bit FRAME_BITS-1 down: the CRC, then the image
+    function automatic frame_t frame_of(input image_t image);
+        return {crc_of(image), image};
+    endfunction
+
+    function automatic logic first_bit(input image_t image);
+        frame_t frame;
+        frame = frame_of(image);
+        return frame[FRAME_BITS-1];
+    endfunction
+
+    // A table whose frame a reload short by 6k bits leaves whole
+    // The shift register keeps the first 6k bits of the old frame, which are
+    // the ranks of units k-1..0 of the table loaded before. The returned
+    // table puts the new frame's first k fields there, so that the short
+    // reload leaves exactly the new frame, with its CRC, in the register and
+    // only the count can reject it. It clears fits when the new frame's CRC
+    // is 0 or repeats one of the ranks it has to sit beside.
+    task automatic table_for_short(input image_t later, input int fields,
+                                   output image_t earlier, output bit fits);
+        frame_t     frame;
+        logic [5:0] field;
+        bit [63:0]  used;
+        int         unit;
+        frame = frame_of(later);
+        used = '0;
+        earlier = '0;
+        fits = 1'b1;
+        for (int i = 0; i < fields; i++) begin
+            field = frame[FRAME_BITS - 6*(i + 1) +: 6];
+            if (field == 6'd0 || used[field]) fits = 1'b0;
+            used[field] = 1'b1;
+            earlier = with_rank(earlier, fields - 1 - i, field);
+        end
+        unit = fields;
+        for (int rank = 1; rank <= UNITS; rank++)
+            if (!used[rank]) begin
+                earlier = with_rank(earlier, unit, 6'(rank));
+                unit++;
+            end
+    endtask
 
     function automatic logic [62:0] expected_units(input image_t table_image,
                                                    input logic [9:0] value);
@@ -188,8 +254,7 @@ module decoder_tb;
     endfunction
 
     // Serial port
-    // The bits falling out at SDO are collected in image order, so shifting
-    // an image through twice returns it.
+    // One SCLK period of 10 ns, the bit set 3 ns before the rising edge.
     task automatic sclk_pulse(input logic bit_in);
         sdi = bit_in;
         #3 sclk = 1'b1;
@@ -197,17 +262,64 @@ module decoder_tb;
         #2;
     endtask
 
-    task automatic shift_image(input image_t image, output image_t seen);
-        for (int k = IMAGE_BITS - 1; k >= 0; k--) begin
-            seen[k] = sdo;
-            sclk_pulse(image[k]);
+    // Bits top down to bottom of a frame, in send order
+    task automatic send_bits(input frame_t frame, input int top, input int bottom);
+        for (int k = top; k >= bottom; k--)
+            sclk_pulse(frame[k]);
+    endtask
+
+    task automatic send_frame(input frame_t frame);
+        send_bits(frame, FRAME_BITS - 1, 0);
+    endtask
+
+    task automatic send_random(input int count);
+        for (int k = 0; k < count; k++)
+            sclk_pulse(next_random() % 2);
+    endtask
+
+    // The frame as 48 bytes, MSB of the first byte first, with SCLK held low
+    // for gap ns between bytes while CLK runs
+    task automatic send_bytes(input frame_t frame, input int gap);
+        for (int byte_index = 0; byte_index < FRAME_BITS / 8; byte_index++) begin
+            send_bits(frame, FRAME_BITS - 1 - 8*byte_index, FRAME_BITS - 8 - 8*byte_index);
+            #(gap);
         end
     endtask
 
-    task automatic expect_image(input image_t image, input string what);
-        image_t seen;
-        shift_image(image, seen);
-        if (seen !== image) fail({what, ": shift register read back wrong"});
+    // Read-back
+    // SLOAD raised on an empty frame, READ_CYCLES of CLK, then the 384 bits
+    // of the table in use at SDO, each sampled before a rising SCLK edge.
+    // The SDI bits on those edges are random and must not reach the shift
+    // register or the count. TABLE_OK must keep its value throughout, and the
+    // read ends when SLOAD falls.
+    task automatic read_back(input string what);
+        frame_t expected, seen;
+        int     first_bad, bad_ok;
+        expected = frame_of(expected_table);
+        @(negedge clk);
+        #1 sload = 1'b1;
+        repeat (READ_CYCLES) @(posedge clk);
+        #1;
+        bad_ok = 0;
+        for (int k = FRAME_BITS - 1; k >= 0; k--) begin
+            seen[k] = sdo;
+            if (table_ok !== expected_ok) bad_ok++;
+            sclk_pulse(next_random() % 2);
+        end
+        #5 sload = 1'b0;
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #1;
+        if (table_ok !== expected_ok) bad_ok++;
+        if (bad_ok != 0)
+            fail($sformatf("%s: read-back: table_ok not %b at %0d samples",
+                           what, expected_ok, bad_ok));
+        if (seen !== expected) begin
+            first_bad = -1;
+            for (int k = FRAME_BITS - 1; k >= 0 && first_bad < 0; k--)
+                if (seen[k] !== expected[k]) first_bad = FRAME_BITS - 1 - k;
+            fail($sformatf("%s: read-back differs from the table in use from bit %0d",
+                           what, first_bad));
+        end
     endtask
 
     // Code sweep
@@ -238,6 +350,13 @@ module decoder_tb;
         if (bad > 1) fail($sformatf("%s: %0d codes wrong in all", what, bad));
         if (table_ok !== expected_ok)
             fail($sformatf("%s: table_ok=%b, expected %b", what, table_ok, expected_ok));
+    endtask
+
+    // Every case ends with TABLE_OK and the table in use, at T over the codes
+    // and read back at SDO
+    task automatic check_case(input string what);
+        check_all_codes(what);
+        read_back(what);
     endtask
 
     // Load
@@ -273,8 +392,7 @@ module decoder_tb;
     endtask
 
     task automatic write_and_load(input image_t image, input bit valid, input string what);
-        image_t seen;
-        shift_image(image, seen);
+        send_frame(frame_of(image));
         load(image, valid, 1'b0, what);
     endtask
 
@@ -287,20 +405,57 @@ module decoder_tb;
     endtask
 
     // SLOAD falls drop_delay after rising edge drop_edge of a load, and an
-    // SCLK edge with the wrong bit follows at once.
+    // SCLK edge with the wrong bit follows at once. It must neither move the
+    // shift register, whose last bit SDO shows, nor be counted, which would
+    // turn the read of check_case into a rejected load.
     task automatic late_drop(input image_t image, input int drop_edge,
                              input int drop_delay, input bit copied, input string what);
+        frame_t frame;
+        frame = frame_of(image);
         @(negedge clk);
         #1 sload = 1'b1;
         repeat (drop_edge) @(posedge clk);
         #(drop_delay) sload = 1'b0;
-        sclk_pulse(~image[IMAGE_BITS-1]);
+        sclk_pulse(~frame[FRAME_BITS-1]);
         repeat (SETTLE_CYCLES + 2) @(posedge clk);
         #1;
+        if (sdo !== frame[FRAME_BITS-1]) fail({what, ": the shift register moved"});
         if (copied) expected_table = image;
         expected_ok = copied;
-        check_all_codes(what);
-        expect_image(image, what);
+        check_case(what);
+    endtask
+
+    // SCLK edges in the window after SLOAD falls
+    // Called when SLOAD has just fallen, 1 ns after a falling CLK edge. The
+    // synchroniser shows the fall 14 ns later and its third stage 24 ns
+    // later. The rising edges come 2, 9 and 16 ns after the fall, inside the
+    // two CLK cycles in which the port ignores SCLK, the last one after the
+    // synchronised SLOAD has fallen. They must shift and count nothing.
+    task automatic edges_after_drop(input logic bit_in);
+        sdi = bit_in;
+        for (int k = 0; k < 3; k++) begin
+            #2 sclk = 1'b1;
+            #2 sclk = 1'b0;
+            #3;
+        end
+    endtask
+
+    // A good load whose SLOAD falls 1 ns after a falling CLK edge, followed
+    // by SCLK edges in the window
+    task automatic load_with_edges_after_drop(input image_t image, input string what);
+        frame_t frame;
+        frame = frame_of(image);
+        send_frame(frame);
+        @(negedge clk);
+        #1 sload = 1'b1;
+        repeat (POLL_CYCLES) @(negedge clk);
+        #1 sload = 1'b0;
+        edges_after_drop(~frame[FRAME_BITS-1]);
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        #1;
+        if (sdo !== frame[FRAME_BITS-1]) fail({what, ": the shift register moved"});
+        expected_table = image;
+        expected_ok = 1'b1;
     endtask
 
     // Load line at one code
@@ -334,7 +489,9 @@ module decoder_tb;
 
     // Cases
     image_t first, second, third, fourth, fifth, sixth;
-    image_t seen;
+    image_t earlier, later;
+    int     short_fields [2] = '{1, 20};
+    int     long_bits [2] = '{6, 512};
 
     initial begin
         read_model_parameters();
@@ -344,6 +501,9 @@ module decoder_tb;
         fourth = shuffled_order();
         fifth = shuffled_order();
         sixth = shuffled_order();
+
+        if (crc_of(natural_order()) !== NATURAL_CRC)
+            fail("the bench's CRC of the natural order differs from the known answer");
 
         // Reset and natural order
         #1 rst_n = 1'b0;
@@ -368,47 +528,56 @@ module decoder_tb;
 
     // The table cases follow the reset above, with the natural order active
     task automatic table_cases();
-        check_all_codes("natural order after reset");
-
-        // Read-back by shifting an image through twice
-        shift_image(first, seen);
-        if (seen !== '0) fail("reset did not clear the shift register");
-        expect_image(first, "read-back");
+        check_case("natural order after reset");
+        read_back("second read after reset");
 
         // Programmed table
-        load(first, 1'b1, 1'b0, "first table");
-        check_all_codes("first table");
+        write_and_load(first, 1'b1, "first table");
+        check_case("first table");
 
         // SCLK edge in every cycle of the check window
-        // The held image is the one checked and copied, and it is still in
-        // the shift register afterwards.
-        shift_image(second, seen);
+        // The held frame is the one checked and copied, and the edges are
+        // neither shifted nor counted, so the next SLOAD is a read.
+        send_frame(frame_of(second));
         load(second, 1'b1, 1'b1, "stray sclk");
-        check_all_codes("stray sclk");
-        expect_image(second, "stray sclk");
+        if (sdo !== first_bit(second)) fail("stray sclk: the shift register moved");
+        check_case("stray sclk");
 
-        // Rank 0 and a repeated rank, after a good load
-        shift_image(third, seen);
-        load(third, 1'b1, 1'b0, "third table");
+        // Rank 0 and a repeated rank, after a good load, each with its own CRC
+        write_and_load(third, 1'b1, "third table");
         write_and_load(with_rank(fourth, 62, 6'd0), 1'b0, "rank 0 in unit 62");
-        check_all_codes("rank 0 in unit 62");
+        check_case("rank 0 in unit 62");
         write_and_load(with_rank(fourth, 5, 6'd0), 1'b0, "rank 0 in unit 5");
-        check_all_codes("rank 0 in unit 5");
+        check_case("rank 0 in unit 5");
         write_and_load(with_rank(fourth, 17, rank_of(fourth, 40)), 1'b0, "repeated rank");
-        check_all_codes("repeated rank");
+        check_case("repeated rank");
         write_and_load(with_rank(fourth, 8, rank_of(fourth, 9)), 1'b0, "repeat in one group");
-        check_all_codes("repeat in one group");
+        check_case("repeat in one group");
+
+        // A permutation with a wrong CRC: one CRC bit flipped, and two ranks
+        // swapped after the CRC was taken
+        begin
+            frame_t frame;
+            frame = frame_of(fourth);
+            frame[FRAME_BITS-3] = ~frame[FRAME_BITS-3];
+            send_frame(frame);
+            load(fourth, 1'b0, 1'b0, "crc bit flipped");
+            check_case("crc bit flipped");
+            send_frame({crc_of(fourth), with_swap(fourth, 3, 40)});
+            load(fourth, 1'b0, 1'b0, "ranks swapped under the crc");
+            check_case("ranks swapped under the crc");
+        end
 
         // Second load after a good one, valid then invalid
         write_and_load(fourth, 1'b1, "load after rejects");
         write_and_load(fifth, 1'b1, "second valid load");
-        check_all_codes("second valid load");
+        check_case("second valid load");
         write_and_load(with_rank(sixth, 30, rank_of(sixth, 31)), 1'b0, "second invalid load");
-        check_all_codes("second invalid load");
+        check_case("second invalid load");
 
         // SLOAD falling early
         write_and_load(sixth, 1'b1, "good load before early drop");
-        shift_image(first, seen);
+        send_frame(frame_of(first));
         @(negedge clk);
         #1 sload = 1'b1;
         repeat (6) @(posedge clk);
@@ -416,37 +585,35 @@ module decoder_tb;
         repeat (20) @(posedge clk);
         #1;
         expected_ok = 1'b0;
-        check_all_codes("sload falling early");
-        expect_image(first, "sload falling early");
+        check_case("sload falling early");
 
         // SLOAD dropped one cycle before the copy, SCLK edge right after
         // The synchronised SLOAD falls on the 10th edge, one cycle before the
         // copy, so the copy is abandoned and TABLE_OK stays low. The pin
         // itself must fall before the 9th edge for that. The SCLK edge comes
-        // while the synchroniser still shows SLOAD high, so the image must
+        // while the synchroniser still shows SLOAD high, so the frame must
         // not move.
         write_and_load(sixth, 1'b1, "good load before late drop");
-        shift_image(second, seen);
+        send_frame(frame_of(second));
         late_drop(second, 8, 4, 1'b0, "late drop");
 
         // SLOAD dropped after the 9th edge
-        // The drop is seen only after the copy edge, so the checked image is
+        // The drop is seen only after the copy edge, so the checked frame is
         // copied. The SCLK edge right after the drop must reach neither the
         // copy nor the shift register.
         write_and_load(sixth, 1'b1, "good load before drop at edge 9");
-        shift_image(third, seen);
+        send_frame(frame_of(third));
         late_drop(third, 9, 4, 1'b1, "drop after edge 9");
         write_and_load(sixth, 1'b1, "good load before drop at edge 10");
-        shift_image(fourth, seen);
+        send_frame(frame_of(fourth));
         late_drop(fourth, 10, 1, 1'b1, "drop after edge 10");
 
         // SLOAD with CLK stopped
         // Nothing is taken without CLK. The SLOAD edge waits in the
         // synchroniser, T, B, TABLE_OK and the active table keep their values,
         // and the load runs as usual once CLK starts if SLOAD is still high.
-        // A SLOAD pulse that ends before CLK starts is never seen.
         write_and_load(fifth, 1'b1, "good load before clk stop");
-        shift_image(first, seen);
+        send_frame(frame_of(first));
         @(negedge clk);
         clock_enable = 1'b0;
         #20 sload = 1'b1;
@@ -463,10 +630,11 @@ module decoder_tb;
         repeat (SETTLE_CYCLES) @(posedge clk);
         expected_table = first;
         expected_ok = 1'b1;
-        check_all_codes("sload with clk stopped");
-        expect_image(first, "sload with clk stopped");
+        check_case("sload with clk stopped");
 
-        shift_image(second, seen);
+        // A SLOAD pulse that ends before CLK starts is never seen, so the
+        // frame shifted before it is still whole and loads afterwards.
+        send_frame(frame_of(second));
         @(negedge clk);
         clock_enable = 1'b0;
         #20 sload = 1'b1;
@@ -475,16 +643,17 @@ module decoder_tb;
         repeat (POLL_CYCLES) @(posedge clk);
         #1;
         check_all_codes("sload pulse with clk stopped");
+        load(second, 1'b1, 1'b0, "load after an unseen sload pulse");
+        check_case("load after an unseen sload pulse");
 
         // RST_N after a good load
         write_and_load(third, 1'b1, "good load before reset");
         reset_pulse();
         if (sdo !== 1'b0) fail("reset after load: sdo high");
-        check_all_codes("reset after a good load");
-        shift_image(fourth, seen);
-        if (seen !== '0) fail("reset after load: shift register not cleared");
+        check_case("reset after a good load");
 
         // RST_N in the check window, then a load must still work
+        send_frame(frame_of(fifth));
         @(negedge clk);
         #1 sload = 1'b1;
         repeat (6) @(posedge clk);
@@ -494,12 +663,12 @@ module decoder_tb;
         expected_table = natural_order();
         expected_ok = 1'b0;
         repeat (SETTLE_CYCLES) @(posedge clk);
-        check_all_codes("reset in the check window");
+        check_case("reset in the check window");
         write_and_load(fourth, 1'b1, "load after reset in the window");
-        check_all_codes("load after reset in the window");
+        check_case("load after reset in the window");
 
         // RST_N while the copy gate is open
-        shift_image(fifth, seen);
+        send_frame(frame_of(fifth));
         @(negedge clk);
         #1 sload = 1'b1;
         repeat (LOAD_CYCLES) @(posedge clk);
@@ -509,7 +678,116 @@ module decoder_tb;
         expected_table = natural_order();
         expected_ok = 1'b0;
         repeat (SETTLE_CYCLES) @(posedge clk);
-        check_all_codes("reset at the copy");
+        check_case("reset at the copy");
+
+        // Frame count, each case after a good load
+        // A reload short by 6 or 120 bits leaves in the shift register a
+        // whole frame with a matching CRC and a permutation, so only the count
+        // rejects it: TABLE_OK is low and the table before stays in use.
+        foreach (short_fields[i]) begin
+            string what;
+            bit    fits;
+            what = $sformatf("reload short by %0d bits", 6 * short_fields[i]);
+            do begin
+                later = shuffled_order();
+                table_for_short(later, short_fields[i], earlier, fits);
+            end while (!fits);
+            write_and_load(earlier, 1'b1, {"good load before ", what});
+            check_all_codes({"good load before ", what});
+            send_bits(frame_of(later), FRAME_BITS - 1 - 6 * short_fields[i], 0);
+            load(later, 1'b0, 1'b0, what);
+            check_case(what);
+        end
+
+        // Reloads long by 6 bits and by 512 bits, the whole frame last, so
+        // that the count has to saturate for the second
+        foreach (long_bits[i]) begin
+            string what;
+            what = $sformatf("reload long by %0d bits", long_bits[i]);
+            write_and_load(first, 1'b1, {"good load before ", what});
+            send_random(long_bits[i]);
+            send_frame(frame_of(second));
+            load(second, 1'b0, 1'b0, what);
+            check_case(what);
+        end
+
+        // A frame cut by RST_N after its CRC
+        // The frame's CRC is 0, which is what reset leaves in the top six
+        // bits, so the 378 bits after the reset leave a whole frame that only
+        // the count rejects. The same frame sent whole after it loads.
+        do later = shuffled_order();
+        while (crc_of(later) != 6'd0);
+        write_and_load(third, 1'b1, "good load before a frame cut by reset");
+        send_bits(frame_of(later), FRAME_BITS - 1, IMAGE_BITS);
+        reset_pulse();
+        send_bits(frame_of(later), IMAGE_BITS - 1, 0);
+        load(later, 1'b0, 1'b0, "frame cut by reset");
+        check_case("frame cut by reset");
+        write_and_load(later, 1'b1, "whole frame after a frame cut by reset");
+        check_case("whole frame after a frame cut by reset");
+
+        // Byte-wide host: 48 bytes with 37 ns between bytes, CLK running
+        send_bytes(frame_of(fifth), 37);
+        load(fifth, 1'b1, 1'b0, "byte-wide frame");
+        check_case("byte-wide frame");
+
+        // Read-back followed by a load
+        read_back("read before a load");
+        write_and_load(sixth, 1'b1, "load after a read");
+        check_case("load after a read");
+
+        // SCLK edges in the window after SLOAD falls, after a load and after
+        // a read. None is shifted or counted, so the next SLOAD is a read and
+        // the exact frame after it loads.
+        load_with_edges_after_drop(first, "edges after the drop of a load");
+        check_case("edges after the drop of a load");
+        begin
+            @(negedge clk);
+            #1 sload = 1'b1;
+            repeat (READ_CYCLES + 2) @(negedge clk);
+            #1 sload = 1'b0;
+            edges_after_drop(1'b1);
+            repeat (SETTLE_CYCLES) @(posedge clk);
+            check_case("edges after the drop of a read");
+        end
+        write_and_load(second, 1'b1, "exact frame after edges in the window");
+        check_case("exact frame after edges in the window");
+
+        // A frame shifted with CLK stopped, then loaded with CLK running
+        @(negedge clk);
+        clock_enable = 1'b0;
+        #20;
+        send_frame(frame_of(third));
+        #20 clock_enable = 1'b1;
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        load(third, 1'b1, 1'b0, "frame shifted with clk stopped");
+        check_case("frame shifted with clk stopped");
+
+        // SLOAD falling with CLK stopped, then a whole frame of SCLK edges
+        // The synchroniser still shows SLOAD high, so nothing is shifted or
+        // counted: SDO keeps the shift register's last bit, the next SLOAD is
+        // a read of the table loaded earlier, and the frame sent afterwards
+        // loads.
+        send_frame(frame_of(fourth));
+        @(negedge clk);
+        #1 sload = 1'b1;
+        repeat (POLL_CYCLES) @(posedge clk);
+        #1;
+        if (table_ok !== 1'b1) fail("sload falling with clk stopped: the load before failed");
+        expected_table = fourth;
+        expected_ok = 1'b1;
+        @(negedge clk);
+        clock_enable = 1'b0;
+        #20 sload = 1'b0;
+        #20;
+        send_frame(frame_of(fifth));
+        if (sdo !== first_bit(fourth))
+            fail("sload falling with clk stopped: the shift register moved");
+        #20 clock_enable = 1'b1;
+        repeat (SETTLE_CYCLES) @(posedge clk);
+        check_case("sload falling with clk stopped");
+        write_and_load(fifth, 1'b1, "frame after sload fell with clk stopped");
+        check_case("frame after sload fell with clk stopped");
     endtask
 
 endmodule

@@ -322,15 +322,32 @@ let end = lv[1,last] - 1.32
 let part = hi(lo(hi(start, end) / (abs(end - start) + 1e-15), 1), 0)
 let above = mean(step * part * after[0,before]) * length(part)
 
+* level shifting, from each CLK fall to the toggling driver's master written
+* The later of MQ and MQB crossing AVDD/2 marks the write. Its margin is taken to the
+* next CLK rise, 5 ns on, although the master stays open until CK rises after it.
+let dvdd_half = v(dvdd)[0] / 2
+let avdd_half = v(avdd)[0] / 2
+meas tran clk_fall_low when v(clk)=$&dvdd_half fall=1 td=19n
+meas tran mq_low when v(xtoggle.mq)=$&avdd_half cross=1 td=19n
+meas tran mqb_low when v(xtoggle.mqb)=$&avdd_half cross=1 td=19n
+meas tran clk_fall_high when v(clk)=$&dvdd_half fall=1 td=29n
+meas tran mq_high when v(xtoggle.mq)=$&avdd_half cross=1 td=29n
+meas tran mqb_high when v(xtoggle.mqb)=$&avdd_half cross=1 td=29n
+let shift = hi(hi(mq_low, mqb_low) - clk_fall_low, hi(mq_high, mqb_high) - clk_fall_high)
+
 * Voltages are read to 0.1 mV, about what reltol 1e-4 resolves at 1.32 V. At fast_hot a
 * settled terminal sits on DVDD, so microvolts of integration error would decide the row.
 let lv_settled_v = floor(lv_settled * 1e4 + 0.5) / 1e4
 let lv_peak_v = floor(lv_peak * 1e4 + 0.5) / 1e4
 let hv_settled_v = floor(hv_settled * 1e4 + 0.5) / 1e4
 let lv_time_above_ns = floor(above * 1e12 + 0.5) / 1e3
+let shift_delay_ns = floor(shift * 1e12 + 0.5) / 1e3
+let shift_margin_ns = floor((5n - shift) * 1e12 + 0.5) / 1e3
 echo "lv_settled_v = $&lv_settled_v"
 echo "lv_peak_v = $&lv_peak_v"
 echo "lv_time_above_ns = $&lv_time_above_ns"
 echo "hv_settled_v = $&hv_settled_v"
+echo "shift_delay_ns = $&shift_delay_ns"
+echo "shift_margin_ns = $&shift_margin_ns"
 .endc
 .end

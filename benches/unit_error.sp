@@ -92,6 +92,8 @@ set num_threads=1
 op
 
 * The figure starts failing and is written only when all 63 units were read
+* A let that fails leaves its target as it was, so each reading starts at -1 A and
+* counts only if it changed.
 let worst_unit_error_lsb = 100
 let read = 0
 let current = vector(63)
@@ -100,8 +102,12 @@ let unit = 0
 while unit < 63
   set u = "$&unit"
   set name = "vu$u$tail"
-  let current[unit] = $name
-  let read = read + 1
+  let value = -1
+  let value = $name
+  let current[unit] = value
+  if value ne -1
+    let read = read + 1
+  end
   let unit = unit + 1
 end
 let unit_lsb = mean(current) / 16

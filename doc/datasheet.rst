@@ -28,7 +28,7 @@ Features
 * 1.024 mA full scale, differential, into two on-chip loads of 400 Ω (rppd)
   and 1 pF (MIM)
 * AFPS switching order loaded through a serial port (SCLK, SDI, SLOAD, SDO)
-  and checked on chip as a permutation before it is used
+  and checked on chip (its length, a CRC-6 and the permutation) before it is used
 * INL of 0.75 LSB or less after programming, from −40 to 125 C
 * AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V
 * Full scale set by a 64 µA reference current
@@ -89,7 +89,9 @@ Pins
    * - SCLK
      - in
      - DVDD
-     - Serial clock. SDI is shifted in on its rising edge while SLOAD is low.
+     - Serial clock. SDI is shifted in and counted on its rising edge while
+       SLOAD is low and the synchronised SLOAD has fallen. In a read, each
+       rising edge moves SDO to the next bit of the frame.
    * - SDI
      - in
      - DVDD
@@ -97,16 +99,21 @@ Pins
    * - SLOAD
      - in
      - DVDD
-     - Low to shift. High to check the image and copy it to the active table.
+     - Low to shift a frame. High after a frame to check it and copy it to
+       the active table. High with no bit shifted since it last fell to read
+       the active table back at SDO.
    * - SDO
      - out
      - DVDD
-     - Last bit of the shift register, for read-back.
+     - In a read, the frame of the table in use, CRC first, one bit for each
+       rising SCLK edge. Otherwise the last bit of the shift register.
    * - TABLE_OK
      - out
      - DVDD
-     - High while a checked, programmed table is active. Low after reset,
-       during a load, and after a rejected or abandoned load.
+     - High while a checked, programmed table is active. Low after reset and
+       during a load. Low after a rejected or abandoned load, with the
+       previous table still in use (the natural order if none was loaded
+       since reset). A read leaves it as it was.
    * - IREF
      - in
      - AVDD
@@ -147,16 +154,31 @@ edge of their own clock, and a 5 % derate at its slow and fast corners.
 Serial load
 -----------
 
-The switching order is an image of 63 ranks of six bits each, 378 bits in all.
-The rank of unit u is the code segment at which the unit turns on, and a valid
-image holds every rank from 1 to 63 exactly once. A load runs as follows:
+The switching order travels as a frame of 384 bits, 48 bytes: a CRC-6 of the
+image first, then the image of 63 ranks of six bits each. The rank of unit u
+is the code segment at which the unit turns on, and a valid image holds every
+rank from 1 to 63 exactly once. The CRC goes first, MSB first, then the rank
+of unit 62 down to that of unit 0, each MSB first. A byte-wide host sends the
+frame as 48 bytes, the MSB of each byte first, so the CRC fills the top six
+bits of the first byte and the rank of unit 0 the low six bits of the last.
+SCLK may pause between bytes, or between any two bits, for as long as the host
+likes, with or without CLK.
 
-1. With SLOAD low, shift in the 378 bits on SDI, one on each rising SCLK edge.
-   The rank of unit 62 goes first and that of unit 0 last, each rank MSB first.
-2. Raise SLOAD. The shift register now holds still, so a stray SCLK edge cannot
-   change the image under check. CLK must run during the load. SLOAD is
-   synchronised to CLK, the checker marks eight ranks a cycle, and a valid
-   image is copied to the active table, which takes 11 CLK cycles in all.
+The CRC uses the polynomial x^6 + x + 1. Its register starts at zero, takes the
+378 image bits in send order, and is sent as it ends, with no final XOR. A bit
+at a time, the feedback is the register's bit 5 XOR the image bit, the register
+shifts left by one, and a feedback of 1 then inverts its bits 1 and 0. The CRC
+of the natural order is 001100 (binary). ``tarseq-afps --bits`` writes the
+whole frame.
+
+A load runs as follows:
+
+1. With SLOAD low, shift in the 384 bits on SDI, one on each rising SCLK edge.
+2. Raise SLOAD. The shift register and the bit count now hold still, so a
+   stray SCLK edge cannot change the frame under check. CLK must run during
+   the load. SLOAD is synchronised to CLK, the checker marks eight ranks and
+   takes 48 bits into the CRC each cycle, and a valid frame is copied to the
+   active table, which takes 11 CLK cycles in all.
 3. Keep SLOAD high for at least 13 CLK cycles, then read TABLE_OK. High
    means that the new table is active. An earlier poll can still see the
    previous table's TABLE_OK.
@@ -166,28 +188,70 @@ image holds every rank from 1 to 63 exactly once. A load runs as follows:
 ::
 
     SCLK      _|‾|_|‾|_ ... _|‾|______________________________________________________|‾|_
-    SDI       X r62[5] X r62[4] X ... X r0[0] X
+    SDI       X crc[5] X crc[4] X ... X r0[0] X
     SLOAD     __________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
     CLK       _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|
                                                 |<-  13 CLK cycles  ->|<-  4 cycles ->|
     TABLE_OK  old =====================================\_____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
                                                                       ^ TABLE_OK read here
 
-An image with a rank of 0 or a repeated rank is rejected. The table that was
-active stays active and TABLE_OK stays low. Dropping SLOAD before the copy
-abandons the load with the same result. Note that TABLE_OK low therefore does
-not mean the natural order.
+A frame is loaded only when three things hold: exactly 384 bits were shifted
+in since the synchronised SLOAD last fell (or since reset), the CRC matches
+the image, and the ranks are a permutation of 1..63. The port counts the bits
+that it shifts, not SCLK edges. An SCLK edge shifts and counts nothing while
+SLOAD is high and until the synchroniser has seen SLOAD fall, two to three CLK
+cycles after the pin. Edges in the first two CLK cycles after SLOAD falls are
+therefore ignored, an edge later in the four-cycle wait may or may not be
+taken, and with CLK stopped after SLOAD falls no edge is taken until CLK runs
+again. A frame shifted in with CLK stopped is counted as usual. Every load or
+read that the synchroniser sees ends the frame, whatever its outcome, so the
+next load needs a whole new frame. A SLOAD pulse that starts and ends while
+CLK is stopped is never seen and ends nothing.
 
-SDO shows the last bit of the shift register, which is the first bit sent.
-Shifting a second image in pushes the first out at SDO in the order it was
-sent, so a host reads an image back by shifting it through twice and sampling
-SDO before each rising SCLK edge.
+A short or long frame, a CRC that does not match, a rank of 0 or a repeated
+rank rejects the load. The table that was active stays active and TABLE_OK
+stays low. Dropping SLOAD before the copy abandons the load with the same
+result. Note that TABLE_OK low therefore does not mean the natural order. To
+recover, the host sends the whole frame again and raises SLOAD.
 
-RST_N low loads the natural order (rank(u) = u + 1), clears the shift register
-and drops TABLE_OK. The CLK domain leaves reset on the second CLK edge after
-RST_N rises, and the first SCLK edge must come at least four CLK cycles after
-RST_N rises. The table is held in flip-flops, so the host keeps the image and
-loads it again after every power-up and reset.
+Read-back
+~~~~~~~~~
+
+SLOAD raised with no bit shifted since SLOAD last fell, or since reset, is a
+read, not a load. No check starts, and TABLE_OK and the active table keep
+their values. A read runs as follows:
+
+1. Four CLK cycles or more after SLOAD last fell, raise SLOAD without shifting
+   any bit.
+2. Keep SLOAD high for four CLK cycles. SDO then shows the first bit of the
+   frame of the table in use, its CRC's bit 5.
+3. Sample SDO, then give a rising SCLK edge, 384 times. Each rising edge moves
+   SDO to the next bit in send order, so the host reads the CRC and then the
+   ranks of units 62 down to 0, as a load sends them. SDI is ignored, and the
+   edges are neither shifted nor counted. SDO reads 0 after the 384th edge.
+4. Drop SLOAD, which ends the read, and wait four CLK cycles before the next
+   SCLK edge.
+
+::
+
+    SLOAD     ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________
+    CLK       _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|
+                 |<- 4 cycles ->|                                   |<- 4 cycles ->|
+    SCLK      __________________________|‾|_|‾|_ ... _|‾|_|‾|______________________|‾|_
+    SDO       shift register ===X crc[5] X crc[4] X ... X r0[0] X 0 X shift register
+                                        ^ sampled before each rising edge
+
+After reset the frame read back is the natural order's, with CRC 001100. After
+a good load it is the frame that was loaded, and after a rejected load that of
+the table still in use. Outside a read, SDO shows the last bit of the shift
+register, which is the first bit sent once a whole frame is in.
+
+RST_N low loads the natural order (rank(u) = u + 1) with its CRC, clears the
+shift register and the bit count, and drops TABLE_OK, so a frame cut by a
+reset is rejected until it is sent again whole. The CLK domain leaves reset on
+the second CLK edge after RST_N rises, and the first SCLK edge must come at
+least four CLK cycles after RST_N rises. The table is held in flip-flops, so
+the host keeps the frame and loads it again after every power-up and reset.
 
 Programming at test
 -------------------
@@ -201,7 +265,8 @@ Each part is measured once, at 27 C with AVDD at 3.3 V and DVDD at 1.2 V:
    consistent unit.
 3. Write them to a file, one a line with unit 0 first, and run
    ``tarseq-afps currents.txt --ranks ranks.txt --bits bits.txt`` (or
-   ``python3 -m tarseq.afps``). bits.txt holds the 378 bits in send order.
+   ``python3 -m tarseq.afps``). bits.txt holds the 384 bits of the frame in
+   send order, the CRC-6 and then the 378 bits of the ranks, one a line.
    The tool prints unit_dnl_lsb, the largest unit error, and msb_inl_lsb, the
    INL that the order leaves at the MSB codes. ``--order`` writes the units in
    switching order.

@@ -152,6 +152,48 @@ A plusarg with ``=`` broke the model line
    Icarus 13 reported X on a 69-bit concatenation that held none. The decoder
    bench tests the reduction XOR of the outputs against X instead.
 
+A one-bit epoch read a stale count as a new frame
+   The bit count lives in the SCLK domain and is cleared for a new frame
+   without a reset across the domains: the CLK domain toggles an epoch bit
+   when the synchronised SLOAD falls, and each shift copies it, so a copy
+   that differs means no bit since the fall. Toggled at every fall, the
+   one-bit epoch came back to the copy's value after two SLOAD pulses with
+   no shift between them, so a second read after a load would have taken the
+   old count of 384 as a fresh frame and loaded the shift register again.
+   The epoch now toggles only when the frame that ends was counted. The
+   decoder bench case of edges after the drop of a read fails when the
+   toggle ignores the count.
+
+A shifted SCLK edge was left out of the count
+   With the shift register released as soon as the synchronised SLOAD fell,
+   and the epoch toggled one CLK cycle later, an SCLK edge in that cycle was
+   shifted in with the old epoch and then dropped from the count by the
+   toggle. The register now also holds for that cycle (sload_last), so an
+   edge is never shifted without being counted. Edges in the first two CLK
+   cycles after SLOAD falls are ignored, and the host's rule of four cycles
+   stays.
+
+The model testbenches did not take the table
+   After the bit count was added, both model testbenches stopped with "the
+   table was not taken". They declared RST_N low from time 0, which makes no
+   edge, so the asynchronously reset flops of the SCLK domain were never reset
+   in Icarus and the count stayed X. The CLK domain had hidden this, because
+   its flops take the reset on a CLK edge too. The shared table load now
+   raises RST_N and brings it low again before the first CLK edge.
+
+Icarus could not take a function in the CRC logic
+   Icarus 13 reports "constant selects in always_* processes are not fully
+   supported" for a CRC step written as a function or as a loop over a local
+   variable in always_comb. The 48 steps of each CLK cycle are a generate
+   chain of continuous assignments, and the function is kept only for the
+   reset value, where it is evaluated at elaboration.
+
+An SCLK edge at the same instant as a CLK edge
+   The first window case put its third SCLK edge exactly on the CLK edge
+   where the synchronised SLOAD falls, so the result depended on the
+   simulator's event order. The edges now come 2, 9 and 16 ns after SLOAD
+   falls, none on a CLK edge.
+
 Benches
 -------
 
@@ -209,6 +251,92 @@ Settling read from a coarse time grid
    1 ns limit, which reads only settled levels and averaged power, and a
    settling run at the project's reltol of 1e-4 with a 0.1 ns limit.
 
+The same-die sentinels let another die through
+   The linearity bench compared the rank-1 unit's current in its two decks to
+   1e-3. A deck that drew another die would still pass that about one time in
+   twenty, because a unit's mismatch σ is about 0.7 %. The same die repeats to
+   about 1e-5 there (largest 1.1e-5 in 14 runs at the three corners), because
+   the static deck adds the unit on top of the units before it and the corner
+   deck averages a transient at reltol 1e-3, so the tolerance is now 5e-5.
+   The model agreement bench's two decks differ only in their gate drive, and
+   their sentinels were equal to the last printed digit in every run, so their
+   tolerance is now 1e-6.
+
+The unit-error guard counted a failed read
+   unit_error counted a unit as read after its ``let``, whether the let had
+   worked or not. With one source renamed, the run printed ``read = 63`` and a
+   worst unit error of 991.8 LSB from the index left in the vector. Each
+   reading now starts at −1 A and counts only if the let changed it. The same
+   broken deck now prints ``read = 62`` and keeps the failing 100 LSB.
+
+The level shifters were never timed with the widest supply split
+   No corner or crossing paired AVDD 3.6 V with DVDD 1.08 V, where the clock
+   block's and the drivers' cascodes have DVDD of gate drive against pull-ups
+   at 3.6 V. The crossing slow_cold_split (ss, −40 C, 3.6 V and 1.08 V, wcs)
+   now runs with the others, and the stress bench prints the time from each
+   CLK fall until the toggling driver's master latch is written
+   (shift_delay_ns) and what is left of the 5 ns half period
+   (shift_margin_ns).
+
+Independent PWL gate sources tripled the tone's time points
+   The first core runs replayed each cell's gate waveforms as independent PWL
+   sources. Every corner of such a source is a breakpoint, and the cut edges
+   put about fifty distinct corners at each CLK edge, so a 16-code pilot took
+   7,846 time points and 20,014 Newton iterations. The sources are now
+   behavioural ``pwl(time, ...)`` expressions, which set no breakpoints: the
+   same pilot took 2,619 time points and 5,921 iterations, and its samples
+   moved by at most 1.1 mV of a 0.77 V swing. ngspice carries such an
+   expression along its last segment past its last point, so every source
+   ends with a second point 1 ms later at its last level.
+
+The whole-circuit gate run cost a quarter of the bench
+   At the header's reltol of 1e-4, six CLK cycles of the whole circuit took
+   10,274 Newton iterations (about 320 CPU-seconds on a loaded machine). At
+   reltol 1e-3 and four cycles, with the on and off edges taken at the third
+   and fourth rises, it takes 3,841. The crossing instants moved by at most
+   11 ps, nearly the same for every cell, and the mean gap between on and off
+   crossings by 0.4 ps.
+
+A row on one mismatch sample
+   signoff runs a row on mismatch samples only from two samples up, and one
+   tone on transistors already takes most of the dynamics bench's
+   20 CPU-minutes. The bench therefore writes its own header from the
+   corner's, with the kit's mismatch sections and seed 1, which is the header
+   that signoff writes for sample 1, and its rows run at tt without samples.
+
+The model's record was a rotation of the transistors'
+   The model testbench starts its record 64 codes into the looped file, so the
+   first dynamics run fitted the model's residual at a latency of 29.8 ns, the
+   end of its search, and read a model residual spur of −69.0 dBc against the
+   transistors' −84.4 dBc. The bench now rotates the codes it writes, and fails
+   when a fitted latency sits at the end of its search. On the same record the
+   model then read −85.3 dBc.
+
+A slower driver edge did not move the residual
+   The first fault planted for the dynamics rows made every driver's SWP
+   pull-up a quarter, an eighth or a sixteenth of its width. At a sixteenth
+   the 50 % crossing of a rising output step came 0.57 ns after a falling
+   one, yet the short tone's residual spur moved only from −71.4 to
+   −69.8 dBc. The output steps settle late but carry their charge on time:
+   with both switches off, the cascode discharges the switch pair's common
+   node, and the switch that opens late recharges it from its output. Fitted
+   per code, the area of the error moved by the equivalent of only 0.08 ns.
+   The planted fault is now a wiring fault of the switch block (unit 31's
+   OUTN switch drains into OUTP), which the short tone reads at −43.6 dBc.
+
+The code run takes trtol 7
+   XSPICE devices force ngspice's trtol to 1, and the function bench's code
+   run spends most of its time stepping the clock tree and the 67 retimers.
+   Two runs of the function bench at tt on the same tree (commit 5394174),
+   one with ``set xtrtol=7`` in the code run, printed the same code errors
+   (0), settling (4.4453 ns, from the settling run, which keeps its
+   tolerance), decoder power (0.9410 mW), LSB (0.79988 mV), rest drift and
+   TABLE_OK. The analog power moved from 9.4541 to 9.4764 mW and the power row
+   from 10.3951 to 10.4174 mW, 0.022 mW or 1.4 % of its 1.60 mW margin. That is
+   inside the 2 % of margin that the plan allows, so the code run now takes
+   trtol 7. Both runs shared a loaded machine, where the bench took 2,042 and
+   1,469 CPU-seconds.
+
 Real-number model
 -----------------
 
@@ -242,6 +370,68 @@ The transfer sweep passes through gmin stepping
    so the sweep was left as it is. The sentinel agrees within 1e-4 and the
    model agrees within 0.001 LSB at every sample, so the stepping does not move
    the levels by a figure that the row can see.
+
+A switching delay at or above the CLK period skipped edges
+   The first model delayed the summed output level by one fitted delay after
+   each CLK rise, with a wait inside the edge's process. A delay of a period
+   or more made the process miss the next rise, so that code never reached
+   the output and nothing stopped the run. Every cell now starts its own move
+   at its rise plus its delay, keeps the move before it until then, and the
+   model measures the time between consecutive rises and stops with a fatal
+   error when any delay reaches it.
+
+The first rise after the operating point switched 4 ps late
+   To save one CLK cycle, the gate drive run first set the driver's slave
+   latch with ``.ic`` and took the on edge at the first rise. That edge
+   crossed 4.3 ps later than an edge taken at the CLK period, because the
+   clock block had not seen a falling edge before it. The run now starts with
+   CLK high and the master set off by ``.ic``, so CLK falls once before each
+   kept rise, and the edges agree with a three-rise run within 0.2 ps.
+
+The per-cell model took eight times as long as the single pole
+   The first per-cell model summed the rested cells again over all 67 every
+   time a cell started or ended a move, and a 4,096-code tone took 25 s
+   against 3.4 s. The rested sums are now kept by adding and taking away one
+   cell at a time, and a cell rests 21 time constants into its move, within
+   1e-9 of its state.
+
+Parameter names parsed wrongly in Icarus
+   Icarus's ``$sscanf`` takes underscores into a ``%d`` field, so
+   ``unit1_2_a`` would read as unit 12, and ``case`` on a string never
+   matches a literal. The model reads the digits of a cell name by hand,
+   compares names with ``==``, refuses leading zeros, and stops on any line
+   that is not a name and a number.
+
+The fit run's step limit moves the fitted delay by 11 ps
+   At the 100 ps step limit the fit of tt sample 1 gave the units' on delay as
+   0.8913 ns and time constant as 0.4312 ns, and a run at 20 ps gave 0.8799 ns
+   and 0.4403 ns, at four times the CPU time. The on and off figures moved
+   together, so their difference, which is what distorts a tone, held within
+   0.2 ps. The limit stays at 100 ps, the same as the dynamics bench's
+   transistor runs that the model is compared with.
+
+The model agreement row could not fail
+   On nine runs the model and the transistors agreed within 0.00077 LSB, and
+   the specification's 0.2 LSB also passes a model whose units all carry their
+   mean current (0.123 LSB). The bench now prints the difference to six
+   decimals, and a project row holds it to 0.01 LSB, 13 times the worst of
+   the nine runs and under a tenth of one unit's σ (0.11 LSB). Two planted
+   faults in the parameter writer, every unit at the mean and units 10 and 40
+   exchanged, read 0.141 LSB and 0.084 LSB. A fault in signoff reruns its row
+   at every corner and sample, so these two run as an own command
+   (``make model-agreement-check``): the bench's own function on the
+   schematics at tt and sample 1. A model with its conductance terms at zero
+   still agrees within 0.0004 LSB, because at DC into 400 Ω the output
+   resistance moves the INL by less than that, so no agreement row sees those
+   terms. model-check holds the output resistance instead.
+
+The model check held the output resistance at 3.3 V
+   The output-resistance row is set at AVDD 3.0 V, but model-check read the
+   model's output resistance from its block runs at the corner's 3.3 V. It now
+   runs the held block runs again at each supply of the row's ``at``, read
+   from the locked row, and holds the lowest result. On the schematics at tt
+   the model reads 63.90 MΩ at 3.0 V, against 66.66 MΩ at 3.3 V. The
+   cascode-gate fault still fails on both, 0.8606 mA and 1.621 MΩ.
 
 Decoder flow
 ------------

@@ -240,3 +240,208 @@ units. tests/test_layout.py reads the drawn GDS and checks that every unit's
 four quarters are symmetric under a quarter turn about the centre and that the
 dummy ring is whole. A quarter turn cancels every linear gradient and the xy
 and x² − y² parts of a quadratic one; the radial part is left.
+
+Review of the built specification
+---------------------------------
+
+The built converter was read again once it signed off, with the serial port,
+the model and the flow tried on cases of their own, and the plan beyond the
+specification was read against it (cases P1 to P5). This part came with the
+repairs below. W4, W6, W7 and W8 are taken by later parts of the plan and
+stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - After a good load, the same image sent again 6 bits short left a
+       rotation of the table in the shift register. It was still a
+       permutation, so it loaded with TABLE_OK high and every unit took
+       another unit's rank.
+     - Serious
+     - A frame of 384 bits (48 bytes): a CRC-6 of the image, then the 63
+       ranks. The SCLK domain counts the bits shifted since the synchronised
+       SLOAD fell, and a load is accepted only with exactly 384 of them, a
+       matching CRC and a permutation. A rejected load keeps the table in use
+       with TABLE_OK low.
+     - Decoder bench cases after a good load, each checking TABLE_OK, T over
+       all codes and the read-back: reloads short by 6 and 120 bits (built so
+       that only the count rejects them), long by 6 and 512 bits, a frame cut
+       by RST_N, a CRC bit flipped, two ranks swapped under the CRC, a
+       byte-wide frame, a frame shifted with CLK stopped. Planted fault
+       frame_count, caught by the decoder_bench row
+   * - W2
+     - The model-agreement row passed a model with every unit at its mean
+       (0.123 LSB against 0.2), so it could not tell a good model from a poor
+       one.
+     - Serious
+     - The bench keeps its DC points on one die (P5) and prints the
+       difference to six decimals. The project row model_agreement_project
+       holds it to 0.01 LSB. The specification's 0.2 LSB row stays.
+     - model_agreement_project at three samples of every corner; faults
+       model_units_mean and model_units_exchanged through
+       ``make model-agreement-check`` (0.141 and 0.084 LSB against 0.01);
+       tests/test_model_check.py
+   * - W3
+     - The SFDR could not fail for a dynamic cause. The model had one delay
+       and one time constant for every cell and both directions, and a delay
+       of a period or more skipped edges without an error.
+     - Serious
+     - The model keeps on and off delays and time constants for every cell,
+       from a block run in which the units and then the LSB cells switch at
+       the CLK period, and stops on a delay of a period or more. The dynamics
+       bench plays a tone through the steering core on transistors and holds
+       the residual and the model's residual against it.
+     - dynamics rows dynamics_residual_spur and dynamics_model_residual;
+       tests/test_model_dynamics.py; fault switch_drain through
+       ``make dynamics-check``
+   * - W4
+     - AVSS is one ideal node for the clock tree, the drivers, the bias and
+       the array, and the bias's decoupling returns to the bias's AVSS.
+     - Serious
+     - Taken by the drawn steering core with its quiet return, the next part
+       of the plan.
+     - Not built here; on the pending list
+   * - W5
+     - Only the full-scale step was timed, which moves every drain together
+       and hides the coupling between drain tracks.
+     - Serious
+     - The dynamics bench times the 511 to 512 and 15 to 16 carries and a
+       mid-scale step (256 to 768) each way on the extracted array, with
+       settling to 0.5 LSB and glitch impulse. The carries' glitches came to
+       about 1 pV·s, so no shields were drawn between the tracks.
+     - dynamics bench (carry_511_*, carry_15_*, mid_scale_* figures)
+   * - W6
+     - The 27 C measurement is ideal, while a tester must resolve about 8 µV
+       on the load to rank the units.
+     - Serious
+     - Taken by the error budget and the datasheet of the modes part.
+     - Not built here; on the pending list
+   * - W7
+     - Decoder hold slack below the flow's own margin, CODE timed from the
+       internal clock, one RC extraction, an old technology LEF, no DRC of the
+       routed decoder, an SDC reading outside the repository.
+     - Serious
+     - Taken by the decoder's timing at its pins in the modes part. With the
+       larger serial port the hold slack is now 0.060 ns.
+     - Not built here; on the pending list
+   * - W8
+     - The datasheet lacks what an integrator needs, and its Min and Max are
+       over the run's corners and samples.
+     - Serious
+     - Taken by the datasheet of the modes part. The transistor SFDR,
+       residual and glitch figures are in the datasheet now.
+     - Not built here; on the pending list
+   * - W9
+     - Settling, power, inl, dnl, model_agreement and sfdr had no planted
+       fault that shows they can fail.
+     - Serious
+     - The model rows and the new dynamics rows have faults on short own
+       commands (W2, W3). The others are listed below.
+     - See below
+   * - W10
+     - model-check held the output resistance at 3.3 V; unit_error counted a
+       failed read; the linearity sentinel passed another die about one time
+       in twenty; no corner paired AVDD 3.6 V with DVDD 1.08 V in the cold;
+       full scale, output resistance, settling and power run only without
+       mismatch.
+     - Minor
+     - model-check runs the output resistance at the row's 3.0 V; unit_error
+       counts only reads that changed their value; the linearity sentinel is
+       held to 5e-5 and the model agreement's to 1e-6; the crossing
+       slow_cold_split runs full_scale, output_resistance, stress and
+       unit_error, and stress prints the level shifting's delay and margin.
+       The README now says which rows run without mismatch.
+     - ``make model-check``; unit_error; linearity and model_agreement
+       sentinels at every run; tests/test_sentinels.py; doc/crossings.rst
+   * - P1
+     - The dynamics bench did not fit: a clocked cycle of the whole circuit
+       costs about 18 CPU-seconds.
+     - Serious
+     - A whole-circuit run of four CLK cycles gives every cell's gate
+       waveforms, and the steering core replays them. The tone's length
+       comes from a 16-code pilot's Newton iterations against a fixed count.
+       The function bench's code run takes trtol 7 after a comparison run at
+       tt (design notes, "The code run takes trtol 7").
+     - dynamics bench (pilot_iterations_per_code, tone_codes); CPU table of
+       the README
+   * - P2
+     - At a few hundred codes the ideal levels alone limit the SFDR near
+       70 dBc, so a model within 3 dB of the transistors could not fail.
+     - Serious
+     - The residual, the output less the ideal levels of the same codes with
+       latency fitted, is held at −62 dBc on transistors, and the model's
+       residual may not be more than 3 dB better. The core runs use reltol
+       1e-4. A 128-code tone at step limits of 100 ps and 50 ps read residual
+       spurs of −68.11 and −67.97 dBc.
+     - dynamics rows; tests/test_dynamics.py
+   * - P3
+     - Read-back and the frame count conflicted: a read by shifting counts as
+       a frame, edges after SLOAD falls are counted but not shifted, and with
+       CLK stopped none may be.
+     - Serious
+     - Bits are counted as they are shifted. SLOAD raised on an empty frame
+       is a read: four CLK cycles later SDO shows the frame of the table in
+       use, one bit a rising SCLK edge, with nothing shifted or counted and
+       TABLE_OK kept.
+     - Decoder bench: a read-back after every case, a read followed by a
+       load, SCLK edges 2, 9 and 16 ns after SLOAD falls after a load and
+       after a read, SLOAD falling with CLK stopped then a whole frame of
+       SCLK edges; tests/test_afps.py reads the reset table back in Icarus
+   * - P4
+     - The sleep aim could not be met with the bench's IREF in the supply
+       current.
+     - Serious
+     - Taken by the SLEEP mode of the modes part.
+     - Not built here; on the pending list
+   * - P5
+     - An agreement through the clocked drivers at 1,024 codes would cost
+       about five CPU-hours a run.
+     - Serious
+     - The bench keeps its 192 DC points on the same die. The own command
+       runs the bench's function once, at tt and sample 1, for the two model
+       faults.
+     - ``make model-agreement-check``; tests/test_model_check.py
+
+Rows without a planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A planted fault reruns its row at every corner and sample. The rows below sit
+on the function and linearity benches, where a rerun would cost 40 to 55
+CPU-minutes, so they have none. This is what shows each can fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Row
+     - What shows it can fail
+   * - settling
+     - tests/test_measure.py holds the measurement to known answers: the
+       band taken from the run's own LSB at two loads, the time counted from
+       the edge, the worse of two steps, and a record that never settles,
+       which fails. No short run
+       shows a slow circuit failing the row. The dynamics bench times the
+       same full-scale steps on the steering core (4.44 ns against the
+       function bench's 4.45 ns at tt), so a slower core would show there too,
+       but it has no row on them.
+   * - power
+     - None. The power comes from the supply currents of the code run and
+       OpenSTA's figure for the decoder, and no short run or test drives it
+       past 12 mW. A fault would need the 55 CPU-minute code run.
+   * - inl, dnl
+     - tests/test_measure.py and tests/test_linearity.py hold the measurement
+       and the DNL breakdown to known answers (one unit 0.30 µA high switched
+       first gives 0.295 LSB). The switch_drain fault, which the short tone
+       catches, takes 16 LSB from every code from unit 31's rank on, so it
+       would fail both rows, but it is not rerun on the linearity bench.
+   * - function_typical, function
+     - None beyond the rank_compare fault, which fails the decoder bench.
+       The switch_drain fault would give code errors, but a rerun of the
+       function bench costs 55 CPU-minutes.

@@ -110,14 +110,31 @@ def search(errors):
     return Sequence(order=order, errors=errors, inl=np.array(inl))
 
 
+CRC_BITS = 6
+CRC_POLY = 0b000011   # x^6 + x + 1, the x^6 term implied
+
+
+def crc6(bits):
+    """CRC-6 of a bit sequence fed MSB first: register from zero, no final XOR."""
+    crc = 0
+    for bit in bits:
+        if bit not in (0, 1):
+            raise AfpsError(f"bit {bit!r} is not 0 or 1")
+        feedback = (crc >> (CRC_BITS - 1)) ^ bit
+        crc = ((crc << 1) & (2 ** CRC_BITS - 1)) ^ (CRC_POLY if feedback else 0)
+    return crc
+
+
 def serial_bits(ranks):
-    """Bit stream in send order: unit 62 first, each rank MSB first."""
-    bits = []
+    """Frame of 384 bits in send order: the CRC-6 of the image, then unit 62 down
+    to unit 0, each field MSB first."""
+    image = []
     for rank in reversed(ranks):
         if not 1 <= rank < 2 ** RANK_BITS:
             raise AfpsError(f"rank {rank} does not fit the serial image")
-        bits.extend((rank >> bit) & 1 for bit in range(RANK_BITS - 1, -1, -1))
-    return bits
+        image.extend((rank >> bit) & 1 for bit in range(RANK_BITS - 1, -1, -1))
+    crc = crc6(image)
+    return [(crc >> bit) & 1 for bit in range(CRC_BITS - 1, -1, -1)] + image
 
 
 def read_currents(path, count=UNITS):
@@ -147,7 +164,7 @@ def main(argv=None):
     parser.add_argument("--units", type=int, default=UNITS)
     parser.add_argument("--order", help="write the switching order here, one unit a line")
     parser.add_argument("--ranks", help="write the rank image here, rank of unit u on line u")
-    parser.add_argument("--bits", help="write the serial bit stream here, in send order")
+    parser.add_argument("--bits", help="write the serial frame here, one bit a line in send order")
     args = parser.parse_args(argv)
 
     try:

@@ -74,6 +74,7 @@ class Figure:
     label: str
     unit: str
     source: str
+    corners: tuple = ()    # every corner when empty
 
 
 # Figures printed beside the rows, from the benches' logs
@@ -87,8 +88,19 @@ PRINTED = [
     Figure("full_scale", "lsb_weight_error_pct", "LSB cell weight error against the mean MSB unit, worst cell", "%",
            "extracted array"),
     Figure("full_scale", "avss_drop_mv", "Drop on the source array's AVSS return", "mV", "extracted array"),
-    Figure("spectrum", "model_delay_ns", "Model step delay, one unit switched", "ns", "extracted array"),
-    Figure("spectrum", "model_tau_ns", "Model step time constant, one unit switched", "ns", "extracted array"),
+    Figure("spectrum", "model_on_delay_ns", "Model on delay of the units from the CLK edge", "ns", "extracted array"),
+    Figure("spectrum", "model_off_delay_ns", "Model off delay of the units from the CLK edge", "ns", "extracted array"),
+    Figure("spectrum", "model_on_tau_ns", "Model on time constant of the units", "ns", "extracted array"),
+    Figure("spectrum", "model_off_tau_ns", "Model off time constant of the units", "ns", "extracted array"),
+    Figure("dynamics", "sfdr_dbc", "SFDR of the tone on transistors, sample 1", "dBc", "extracted array", ("tt",)),
+    Figure("dynamics", "ideal_sfdr_dbc", "SFDR of ideal 10-bit levels of the same codes", "dBc", "ideal levels", ("tt",)),
+    Figure("dynamics", "model_sfdr_dbc", "SFDR of the model on the same codes", "dBc", "model", ("tt",)),
+    Figure("dynamics", "tone_mhz", "Tone frequency of the transistor run", "MHz", "extracted array", ("tt",)),
+    Figure("dynamics", "carry_511_up_settle_ns", "Settling of the 511 to 512 carry to 0.5 LSB", "ns", "extracted array", ("tt",)),
+    Figure("dynamics", "carry_511_up_glitch_pvs", "Glitch impulse of the 511 to 512 carry", "pV·s", "extracted array", ("tt",)),
+    Figure("dynamics", "carry_511_down_glitch_pvs", "Glitch impulse of the 512 to 511 carry", "pV·s", "extracted array", ("tt",)),
+    Figure("dynamics", "carry_15_up_glitch_pvs", "Glitch impulse of the 15 to 16 carry", "pV·s", "extracted array", ("tt",)),
+    Figure("dynamics", "carry_15_down_glitch_pvs", "Glitch impulse of the 16 to 15 carry", "pV·s", "extracted array", ("tt",)),
 ]
 
 
@@ -400,7 +412,7 @@ def bench_folders(run, bench, corner):
 def printed_figures(run, figures=PRINTED):
     """Each figure at each corner, one value a run (a run a sample where the bench has samples)."""
     return [(figure, {corner: [log_figure(folder, figure.name) for folder in bench_folders(run, figure.bench, corner)]
-                      for corner in CORNERS})
+                      for corner in figure.corners or CORNERS})
             for figure in figures]
 
 
@@ -416,7 +428,8 @@ def printed_table(table):
         count = max(len(numbers) for numbers in found.values())
         if count > 1:
             label += f", range of {count} samples"
-        rows.append([label, *(spread(found[corner]) for corner in CORNERS), figure.unit, figure.source])
+        rows.append([label, *(spread(found[corner]) if corner in found else "" for corner in CORNERS), figure.unit,
+                     figure.source])
     return list_table("Figures printed beside the rows", ["Figure", *CORNERS, "Unit", "Source"], rows,
                       widths=[36, 11, 11, 11, 6, 15])
 

@@ -27,14 +27,17 @@ class PowerError(RuntimeError):
     pass
 
 
-def deck(title, plan, vectors, header, netlist, cosim, saves, step, reltol=None):
+def deck(title, plan, vectors, header, netlist, cosim, saves, step, reltol=None, trtol=None):
     # The code run reads levels 10 ns after each change and averaged power. On the two
     # steps alone at tt, reltol 1e-3 gave the levels of 1e-4 within 0.03 LSB from 5.5 ns
-    # after the edge on, but an earlier settling time, so settling keeps 1e-4.
+    # after the edge on, but an earlier settling time, so settling keeps 1e-4. The code run
+    # also sets trtol back to 7, which XSPICE devices force to 1: at tt it moved the power
+    # by 0.022 mW (1.4 % of its margin) and no other figure.
     units = " ".join(f"t{unit}" for unit in range(UNITS))
     bits = " ".join(f"b{bit}" for bit in range(4))
     inputs = "d_rst_n d_sclk d_sdi d_sload " + " ".join(f"d_code{bit}" for bit in range(10))
     option = f".option reltol={reltol}\n" if reltol else ""
+    loose = f"set xtrtol={trtol}\n" if trtol else ""
     return f"""{title}
 .include {header}
 {option}.include {netlist}
@@ -57,7 +60,7 @@ avectors [{inputs}] vectors
 
 .control
 set num_threads=1
-{benchrun.wrap("save time v(outp) v(outn) i(vavdd) i(vdvdd) v(table_ok) " + " ".join(saves))}
+{loose}{benchrun.wrap("save time v(outp) v(outn) i(vavdd) i(vdvdd) v(table_ok) " + " ".join(saves))}
 tran {step} {plan.stop:g}n 0 {step}
 set filetype=binary
 write sweep.raw
@@ -115,10 +118,10 @@ def settling(raw, plan):
     return settle, lsb, drift
 
 
-def run(folder, name, plan, header, netlist, cosim, saves, step, reltol=None):
+def run(folder, name, plan, header, netlist, cosim, saves, step, reltol=None, trtol=None):
     vectors = f"{name}_vectors.txt"
     (folder / vectors).write_text(function_plan.vectors(plan))
-    text = deck(f"whole circuit, {name} run", plan, vectors, header, netlist, cosim, saves, step, reltol)
+    text = deck(f"whole circuit, {name} run", plan, vectors, header, netlist, cosim, saves, step, reltol, trtol)
     return benchrun.simulate(folder, name, text, minutes=60)
 
 
@@ -130,7 +133,7 @@ def main():
         plan = function_plan.build()
         dump = f"+dump_from_ns{int(plan.power_window[0])}"
         cosim = benchrun.decoder(folder, "tarseq_decoder_synth.vvp", [dump])
-        raw = run(folder, "codes", plan, header, netlist, cosim, CELL_NODES, "1n", reltol="1e-3")
+        raw = run(folder, "codes", plan, header, netlist, cosim, CELL_NODES, "1n", reltol="1e-3", trtol=7)
         errors, power, table_ok, misses = code_figures(raw, plan, vdd, dvdd)
         decoder_w = decoder_power(folder / "decoder_activity.vcd")
 

@@ -27,7 +27,7 @@ LOAD_PERIOD = 20.0      # ns
 AVERAGE = 5.0           # ns averaged at the end of each code
 DRIVER_OHM = 2000       # static output resistance of a driver
 TRIM = {"temp": 27, "vdd": 3.3}
-SENTINEL_TOLERANCE = 1e-3   # of the unit current; another die differs by about 1 %
+SENTINEL_TOLERANCE = 5e-5   # of the unit current; the same die repeats within 1e-5, another differs by about 1 %
 
 SWEEP = [16 * step for step in range(64)] + list(range(1, 16))
 

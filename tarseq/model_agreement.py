@@ -15,6 +15,8 @@ from tarseq.benchrun import BenchError
 
 ROOT = benchrun.ROOT
 LEVELS_BUILD = ROOT / "build" / "model" / "model_levels.vvp"
+ERRORS = (KeyError, ValueError, BenchError, afps.AfpsError, measure.MeasureError, rawfile.RawError, OSError,
+          subprocess.TimeoutExpired)
 
 
 def model_levels(folder, parameters, ranks):
@@ -25,45 +27,61 @@ def model_levels(folder, parameters, ranks):
     return levels[:, 0] - levels[:, 1]
 
 
+def agreement(folder, header, netlist, vdd):
+    """Block runs, the transistors' programmed levels and the model's, on one die.
+
+    Returns the figures that the bench prints, as numbers."""
+    parameters, sequence, sentinel_blocks = model_blocks.block_runs(folder, header, netlist, vdd)
+    (folder / "ranks.txt").write_text("".join(f"{rank}\n" for rank in sequence.ranks))
+
+    transistors = benchrun.simulate(folder, "transfer", model_blocks.transfer_deck(header, netlist, sequence.ranks),
+                                    minutes=20, plots=model_blocks.TRANSFER_PLOTS)
+    sentinel_transfer = model_blocks.sentinel(transistors)
+    model_blocks.check_sentinels(sentinel_blocks, sentinel_transfer)
+    codes = np.array(model_blocks.inside_codes())
+    levels = transistors["codes"]["i(vlp)"] - transistors["codes"]["i(vln)"]
+    if levels.size != codes.size:
+        raise BenchError("the transistor sweep is incomplete")
+    transistor_inl = measure.inl_at(codes, levels)
+
+    model = model_levels(folder, parameters, sequence.ranks)
+    model_inl, _ = measure.inl_dnl(model)
+    difference, worst = measure.inl_difference(model_inl[codes], transistor_inl)
+    np.savetxt(folder / "inl.csv", np.column_stack([codes, transistor_inl, model_inl[codes]]),
+               delimiter=",", header="code,transistor_inl_lsb,model_inl_lsb", comments="", fmt=["%d", "%.6f", "%.6f"])
+    spread = max(abs(b / a - 1) for a, b in zip(sentinel_blocks, sentinel_transfer))
+    return {
+        "inl_difference_lsb": difference,
+        "inl_difference_code": int(codes[worst]),
+        "model_inl_lsb": float(np.max(np.abs(model_inl))),
+        "transistor_inl_lsb": float(np.max(np.abs(transistor_inl))),
+        "model_full_scale_ma": parameters.full_scale() * 1e3,
+        "model_rout_mohm": parameters.output_resistance() / 1e6,
+        "sentinel_unit0_ua": sentinel_blocks[0] * 1e6,
+        "sentinel_lsb3_ua": sentinel_blocks[1] * 1e6,
+        "sentinel_spread": spread,
+        "codes_compared": codes.size,
+    }
+
+
+def printed(found):
+    """The figures as the bench prints them."""
+    digits = {"inl_difference_lsb": ".6f", "model_inl_lsb": ".4f", "transistor_inl_lsb": ".4f",
+              "model_full_scale_ma": ".5f", "model_rout_mohm": ".2f", "sentinel_unit0_ua": ".6f",
+              "sentinel_lsb3_ua": ".6f", "sentinel_spread": ".2e"}
+    return {name: format(value, digits.get(name, "")) for name, value in found.items()}
+
+
 def main():
     try:
         folder, header, netlist = benchrun.context()
         vdd, _ = model_blocks.environment()
-
-        parameters, sequence, sentinel_blocks = model_blocks.block_runs(folder, header, netlist, vdd)
-        (folder / "ranks.txt").write_text("".join(f"{rank}\n" for rank in sequence.ranks))
-
-        transistors = benchrun.simulate(folder, "transfer", model_blocks.transfer_deck(header, netlist, sequence.ranks),
-                                        minutes=20, plots=model_blocks.TRANSFER_PLOTS)
-        sentinel_transfer = model_blocks.sentinel(transistors)
-        model_blocks.check_sentinels(sentinel_blocks, sentinel_transfer)
-        codes = np.array(model_blocks.inside_codes())
-        levels = transistors["codes"]["i(vlp)"] - transistors["codes"]["i(vln)"]
-        if levels.size != codes.size:
-            raise BenchError("the transistor sweep is incomplete")
-        transistor_inl = measure.inl_at(codes, levels)
-
-        model = model_levels(folder, parameters, sequence.ranks)
-        model_inl, _ = measure.inl_dnl(model)
-        difference, worst = measure.inl_difference(model_inl[codes], transistor_inl)
-        np.savetxt(folder / "inl.csv", np.column_stack([codes, transistor_inl, model_inl[codes]]),
-                   delimiter=",", header="code,transistor_inl_lsb,model_inl_lsb", comments="", fmt=["%d", "%.6f", "%.6f"])
-    except (KeyError, ValueError, BenchError, afps.AfpsError, measure.MeasureError, rawfile.RawError, OSError,
-            subprocess.TimeoutExpired) as error:
+        found = agreement(folder, header, netlist, vdd)
+    except ERRORS as error:
         print(f"model_agreement: {error}", file=sys.stderr)
         return 2
 
-    benchrun.report({
-        "inl_difference_lsb": f"{difference:.4f}",
-        "inl_difference_code": int(codes[worst]),
-        "model_inl_lsb": f"{np.max(np.abs(model_inl)):.4f}",
-        "transistor_inl_lsb": f"{np.max(np.abs(transistor_inl)):.4f}",
-        "model_full_scale_ma": f"{parameters.full_scale() * 1e3:.5f}",
-        "model_rout_mohm": f"{parameters.output_resistance() / 1e6:.2f}",
-        "sentinel_unit0_ua": f"{sentinel_blocks[0] * 1e6:.6f}",
-        "sentinel_lsb3_ua": f"{sentinel_blocks[1] * 1e6:.6f}",
-        "codes_compared": codes.size,
-    })
+    benchrun.report(printed(found))
     return 0
 
 

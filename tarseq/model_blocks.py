@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from tarseq import afps, benchrun
+from tarseq import afps, benchrun, gates
 from tarseq.benchrun import BenchError
 
 ROOT = benchrun.ROOT
@@ -22,13 +22,18 @@ CELLS = UNITS + LSB_BITS
 HOLD_DROP = 0.2          # V below AVDD, about mid-scale on the load
 SLOPE_STEP = 0.2         # V each side of the hold level
 TRIM = {"temp": 27, "vdd": 3.3}
-SENTINEL_TOLERANCE = 1e-4
+SENTINEL_TOLERANCE = 1e-6
 INSIDE = (0, 7, 15)      # LSB codes measured inside every MSB segment
 
-# Settling run
-SETTLE_PERIOD = 20.0     # ns
-SETTLE_EDGES = (30.0, 50.0)  # rise and fall of unit 0; the CLK edge at 10 ns sets the latch low
-SETTLE_FIT = (0.2, 0.9)  # part of the step fitted as an exponential
+# Dynamic block runs
+PERIOD = gates.PERIOD    # ns
+FIRST_EDGE = 1.0         # ns, first CLK rise of the fit run
+FIT_SPAN = (0.2, 0.9)    # part of a step fitted as an exponential
+MAX_STEP = "100p"        # transient step limit of the fit run
+STEP_AGREEMENT = 0.02    # largest relative gap between a fitted step and the static levels' step
+DRIVER_FALL = 1.0        # ns, first CLK fall of the gate drive run
+DRIVER_MAX_STEP = "200p" # transient step limit of the gate drive run
+GROUPS = (("units", tuple(range(UNITS))), ("LSB cells", tuple(range(UNITS, CELLS))))
 
 
 @dataclass
@@ -42,7 +47,7 @@ class Parameters:
     cells: np.ndarray             # A each cell adds to OUTP when on: 63 units, then LSB bits 0 to 3
     g_on: float                   # S of all cells on one output, per A of their current
     g_off: float                  # S of one off cell at an output
-    settling: dict = field(default_factory=dict)
+    dynamics: "Dynamics | None" = None
 
     @property
     def units(self):
@@ -60,6 +65,19 @@ class Parameters:
         """Resistance of the output that carries every cell, from the fitted conductance."""
         return 1 / (self.g_on * float(np.sum(self.cells)))
 
+    def voltages(self, on):
+        """OUTP's and OUTN's voltages on their loads with the given cells on, as the model
+        solves them."""
+        on = np.asarray(on, dtype=bool)
+        on_current, off_current = float(np.sum(self.cells[on])), float(np.sum(self.cells[~on]))
+        count = int(np.count_nonzero(on))
+
+        def side(base, into, conductance, load):
+            return (self.avdd / load - base - into + conductance * self.hold_v) / (1 / load + conductance)
+
+        return (side(self.base_p, on_current, self.g_on * on_current + self.g_off * (CELLS - count), self.load_p_ohm),
+                side(self.base_n, -on_current, self.g_on * off_current + self.g_off * count, self.load_n_ohm))
+
     def text(self):
         lines = [
             f"avdd_v {self.avdd:.9e}",
@@ -73,7 +91,8 @@ class Parameters:
         ]
         lines += [f"unit{unit}_a {value:.9e}" for unit, value in enumerate(self.units)]
         lines += [f"lsb{bit}_a {value:.9e}" for bit, value in enumerate(self.lsb_cells)]
-        lines += [f"{name} {value:.9e}" for name, value in self.settling.items()]
+        if self.dynamics is not None:
+            lines += self.dynamics.lines()
         return "\n".join(lines) + "\n"
 
 
@@ -264,25 +283,25 @@ def transfer_deck(header, netlist, ranks):
 TRANSFER_PLOTS = ("sentinel_unit", "sentinel_lsb", "codes")
 
 
-# Settling of one cell
+# Gate drive of one driver
 
-def settling_deck(header, netlist, vdd, dvdd):
-    """Unit 0 switched by one driver and the clock block; every other cell holds still.
+def driver_deck(header, netlist):
+    """Unit 0 switched on and off by one driver and the clock block; every other cell
+    holds still.
 
-    The rest of the core stays in the deck, held half on, so that the outputs carry
-    every switch's drain as in the whole converter. The driver and the clock block
-    come after the loads, which keeps the core's draw."""
-    gates = []
+    The rest of the core stays in the deck, held half on, so that the switch gates see
+    their drains move as in the whole converter. The driver and the clock block come
+    after the loads, which keeps the core's draw."""
+    lines = []
     for unit in range(1, UNITS):
         level = "v(avdd)" if unit < UNITS // 2 else "0"
-        gates.append(f"bgp{unit} swp{unit} 0 v = {level}")
-        gates.append(f"bgn{unit} swn{unit} 0 v = v(avdd) - v(swp{unit})")
+        lines.append(f"bgp{unit} swp{unit} 0 v = {level}")
+        lines.append(f"bgn{unit} swn{unit} 0 v = v(avdd) - v(swp{unit})")
     for bit in range(LSB_BITS):
-        gates.append(f"bgpl{bit} swpl{bit} 0 v = 0")
-        gates.append(f"bgnl{bit} swnl{bit} 0 v = v(avdd)")
-    steering = benchrun.steering_instance(UNITS)
-    rise, fall = SETTLE_EDGES
-    return f"""model settling run
+        lines.append(f"bgpl{bit} swpl{bit} 0 v = 0")
+        lines.append(f"bgnl{bit} swnl{bit} 0 v = v(avdd)")
+    on_rise = DRIVER_FALL + PERIOD / 2
+    return f"""model gate drive run
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/tarseq_core.spice
@@ -290,28 +309,125 @@ vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 iref avdd iref 64u
 .nodeset v(iref)=1.2
-{chr(10).join(gates)}
-{steering}
+{chr(10).join(lines)}
+{benchrun.steering_instance(UNITS)}
 xloadp outp avdd 0 tarseq_load
 xloadn outn avdd 0 tarseq_load
 
 * one driver, its data set half a period before each CLK rise
-* The operating point leaves the driver's latches in either state, so a first CLK
-* rise with the data low sets them before the two steps.
-vclk clk_s 0 pulse(0 {{dvdd}} {SETTLE_PERIOD / 2}n 100p 100p {SETTLE_PERIOD / 2 - 0.1}n {SETTLE_PERIOD}n)
+* CLK starts high with the slave open, so the master's state, set off by the .ic,
+* reaches the gates at the operating point. CLK then falls and the master takes the
+* data before each rise as it does at the CLK period, so two rises give both edges.
+vclk clk_s 0 pulse({{dvdd}} 0 {DRIVER_FALL}n 100p 100p {PERIOD / 2 - 0.1}n {PERIOD}n)
 rclk clk_s clk 300
-vdata data_s 0 pwl(0 0 {rise - SETTLE_PERIOD / 2}n 0 {rise - SETTLE_PERIOD / 2 + 0.1}n {{dvdd}}
-+ {fall - SETTLE_PERIOD / 2}n {{dvdd}} {fall - SETTLE_PERIOD / 2 + 0.1}n 0)
+vdata data_s 0 pwl(0 {{dvdd}} {on_rise + PERIOD / 2}n {{dvdd}} {on_rise + PERIOD / 2 + 0.1}n 0)
 rdata data_s data 300
 xclock clk ck ckb avdd dvdd 0 tarseq_clock
 xdrv data ck ckb swp0 swn0 avdd dvdd 0 tarseq_driver
+.ic v(xdrv.mq)=0 v(xdrv.mqb)={{vdd}}
 
 .control
 set num_threads=1
 set filetype=binary
-save time v(outp) v(outn) v(clk)
-tran 10p {fall + SETTLE_PERIOD - 0.5}n 0 25p
-write settle.raw
+save time v(clk) v(swp0) v(swn0)
+tran 10p {on_rise + PERIOD + gates.WINDOW[1] + 0.5:g}n 0 {DRIVER_MAX_STEP}
+rusage all
+write drive.raw
+.endc
+.end
+"""
+
+
+def rising_edges(times, clk, dvdd):
+    """Times of the rising crossings of DVDD/2."""
+    above = clk > dvdd / 2
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return times[index] + (dvdd / 2 - clk[index]) * (times[index + 1] - times[index]) / (clk[index + 1] - clk[index])
+
+
+def driver_drive(raw, dvdd):
+    """Unit 0's on and off edges, given to every cell."""
+    times = raw["time"] * 1e9
+    edges = rising_edges(times, raw["v(clk)"], dvdd)
+    if edges.size != 2:
+        raise BenchError(f"the gate drive run shows {edges.size} CLK rises, not 2")
+    on, off = (gates.cut(times, raw["v(swp0)"], raw["v(swn0)"], edge) for edge in edges)
+    before, after = on.start(), off.end()
+    if on.end()[0] < on.end()[1] or off.start()[0] < off.start()[1] or before[0] > before[1] or after[0] > after[1]:
+        raise BenchError("the driver did not switch on and then off in the gate drive run")
+    return gates.uniform(on, off)
+
+
+def driver_run(folder, header, netlist, dvdd):
+    raw = benchrun.simulate(folder, "drive", driver_deck(header, netlist), minutes=20, plots=("drive",))
+    return driver_drive(raw, dvdd)
+
+
+# Dynamic figures of every cell
+
+@dataclass
+class StepFit:
+    delay: float      # ns from the CLK edge
+    tau: float        # ns
+    size: float       # V of the differential output
+    expected: float   # V of the same step in the static levels
+
+
+@dataclass
+class Dynamics:
+    """Delays from the CLK edge and time constants of every cell, in ns."""
+    on_delay: np.ndarray
+    off_delay: np.ndarray
+    on_tau: np.ndarray
+    off_tau: np.ndarray
+    fits: dict = field(default_factory=dict)    # (on, off) StepFit by group name
+
+    def lines(self):
+        lines = []
+        for cell in range(CELLS):
+            name = f"unit{cell}" if cell < UNITS else f"lsb{cell - UNITS}"
+            lines += [f"{name}_on_delay_ns {self.on_delay[cell]:.9e}",
+                      f"{name}_off_delay_ns {self.off_delay[cell]:.9e}",
+                      f"{name}_on_tau_ns {self.on_tau[cell]:.9e}",
+                      f"{name}_off_tau_ns {self.off_tau[cell]:.9e}"]
+        return lines
+
+
+def fit_pattern():
+    """Cell states before the first CLK edge and after each: every group on, then off."""
+    states = [np.zeros(CELLS, dtype=bool)]
+    for _, cells in GROUPS:
+        on = np.zeros(CELLS, dtype=bool)
+        on[list(cells)] = True
+        states += [on, np.zeros(CELLS, dtype=bool)]
+    edges = [FIRST_EDGE + PERIOD * k for k in range(len(states) - 1)]
+    return np.array(states), edges
+
+
+def dynamic_deck(header, netlist, drive):
+    """Steering core and loads, every cell's gates replayed from the drive in the fit
+    pattern. The core and loads are expanded as in the static decks, so a sample is
+    the same die."""
+    states, edges = fit_pattern()
+    return f"""model dynamic block run
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/tarseq_core.spice
+vavdd avdd 0 {{vdd}}
+iref avdd iref 64u
+.nodeset v(iref)=1.2
+{drive.sources(states, edges)}
+{benchrun.steering_instance(UNITS)}
+xloadp outp avdd 0 tarseq_load
+xloadn outn avdd 0 tarseq_load
+
+.control
+set num_threads=1
+set filetype=binary
+save time v(outp) v(outn)
+tran 10p {edges[-1] + PERIOD - 0.4:g}n 0 {MAX_STEP}
+rusage all
+write dynamic.raw
 .endc
 .end
 """
@@ -339,7 +455,7 @@ def fit_step(times, values, edge, stop):
     if abs(final - start) == 0:
         raise BenchError("the output did not step")
     progress = (v - start) / (final - start)
-    low, high = SETTLE_FIT
+    low, high = FIT_SPAN
     inside = (progress > low) & (progress < high)
     # Only the first pass through the window counts
     first = np.flatnonzero(inside)
@@ -353,21 +469,61 @@ def fit_step(times, values, edge, stop):
     return intercept * tau, tau, final - start
 
 
-def settling(raw, dvdd):
-    """Delay and time constant of the differential output, from both steps."""
+def step_fits(raw, parameters):
+    """Delay, time constant and size of every group's on and off step, each held to the
+    step that the static levels give."""
+    states, edges = fit_pattern()
     times = raw["time"] * 1e9
     output = raw["v(outn)"] - raw["v(outp)"]
-    fits = []
-    for edge_time in SETTLE_EDGES:
-        edge = crossing(times, raw["v(clk)"], dvdd / 2, edge_time - 1.0)
-        fits.append(fit_step(times, output, edge, edge + SETTLE_PERIOD - 1.0))
-    delays, taus, steps = zip(*fits)
+    fits = {}
+    for number, (name, _) in enumerate(GROUPS):
+        pair = []
+        for step in (2 * number, 2 * number + 1):
+            edge = edges[step]
+            delay, tau, size = fit_step(times, output, edge, edge + PERIOD - 0.5)
+            before, after = parameters.voltages(states[step]), parameters.voltages(states[step + 1])
+            expected = (after[1] - after[0]) - (before[1] - before[0])
+            if not abs(size / expected - 1) < STEP_AGREEMENT:
+                direction = "on" if step % 2 == 0 else "off"
+                raise BenchError(f"the {name} {direction} step is {size * 1e3:.4f} mV where the static levels "
+                                 f"give {expected * 1e3:.4f} mV")
+            pair.append(StepFit(delay=delay, tau=tau, size=size, expected=expected))
+        fits[name] = tuple(pair)
+    return fits
 
-    # A latch that missed an edge leaves one step empty, and its fit is noise
-    if steps[0] * steps[1] >= 0 or not 0.8 < abs(steps[0] / steps[1]) < 1.25:
-        raise BenchError(f"the two steps do not mirror each other: {steps[0]:.4g} V and {steps[1]:.4g} V")
-    return {"delay_ns": float(np.mean(delays)), "tau_ns": float(np.mean(taus)),
-            "delay_spread_ns": float(max(delays) - min(delays)), "tau_spread_ns": float(max(taus) - min(taus))}
+
+def cell_dynamics(fits, drive):
+    """Every cell's figures: its group's time constants, and its group's delay moved by
+    the gap between its gate crossing and the group's mean crossing."""
+    on_crossing, off_crossing = drive.crossings()
+    figures = {name: np.zeros(CELLS) for name in ("on_delay", "off_delay", "on_tau", "off_tau")}
+    covered = np.zeros(CELLS, dtype=bool)
+    for name, cells in GROUPS:
+        cells = list(cells)
+        on, off = fits[name]
+        figures["on_delay"][cells] = on.delay + on_crossing[cells] - np.mean(on_crossing[cells])
+        figures["off_delay"][cells] = off.delay + off_crossing[cells] - np.mean(off_crossing[cells])
+        figures["on_tau"][cells] = on.tau
+        figures["off_tau"][cells] = off.tau
+        covered[cells] = True
+    if not np.all(covered):
+        raise BenchError("the fit groups leave cells out")
+    delays = np.concatenate([figures["on_delay"], figures["off_delay"]])
+    taus = np.concatenate([figures["on_tau"], figures["off_tau"]])
+    if not (np.all(np.isfinite(delays)) and np.all(delays >= 0) and np.all(delays < PERIOD)):
+        raise BenchError(f"cell delays of {np.min(delays):.4f} to {np.max(delays):.4f} ns leave the CLK period")
+    if not (np.all(np.isfinite(taus)) and np.all(taus > 0)):
+        raise BenchError("a fitted time constant is not positive")
+    return Dynamics(fits=fits, **figures)
+
+
+def dynamic_parameters(folder, header, netlist, vdd, drive, parameters):
+    """Per-cell delays and time constants from the steering core and loads replaying
+    the drive at the CLK period, fitted on the differential output."""
+    if abs(parameters.avdd - vdd) > 1e-9:
+        raise BenchError(f"the static parameters are for {parameters.avdd} V, not {vdd} V")
+    raw = benchrun.simulate(folder, "dynamic", dynamic_deck(header, netlist, drive), minutes=20, plots=("dynamic",))
+    return cell_dynamics(step_fits(raw, parameters), drive)
 
 
 def environment():
@@ -383,11 +539,6 @@ def environment():
 def block_runs(folder, header, netlist, vdd):
     found = benchrun.simulate(folder, "blocks", block_deck(header, netlist, vdd), minutes=20, plots=BLOCK_PLOTS)
     return parameters(found, vdd), trim_sequence(found), sentinel(found)
-
-
-def settling_run(folder, header, netlist, vdd, dvdd):
-    raw = benchrun.simulate(folder, "settle", settling_deck(header, netlist, vdd, dvdd), minutes=20, plots=("settle",))
-    return settling(raw, dvdd)
 
 
 def run_model(folder, vvp, parameters, bits, log_name, plusargs=(), minutes=10):

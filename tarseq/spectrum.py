@@ -1,7 +1,8 @@
 """Spectrum command bench: a coherent tone near 5 MHz through the model, with its settling.
 
 The model's static parameters and table come from the same block runs as in the model
-agreement bench, and its delay and time constant from one driver switching one cell.
+agreement bench. One driver's gate waveforms drive every cell of the steering core in
+the dynamic block run, which gives each cell its delays and time constants.
 """
 
 import argparse
@@ -10,7 +11,7 @@ import sys
 
 import numpy as np
 
-from tarseq import afps, benchrun, measure, model_blocks, rawfile
+from tarseq import afps, benchrun, gates, measure, model_blocks, rawfile
 from tarseq.benchrun import BenchError
 
 ROOT = benchrun.ROOT
@@ -54,7 +55,8 @@ def main(argv=None):
         vdd, dvdd = model_blocks.environment()
 
         parameters, sequence, _ = model_blocks.block_runs(folder, header, netlist, vdd)
-        parameters.settling = model_blocks.settling_run(folder, header, netlist, vdd, dvdd)
+        drive = model_blocks.driver_run(folder, header, netlist, dvdd)
+        parameters.dynamics = model_blocks.dynamic_parameters(folder, header, netlist, vdd, drive, parameters)
 
         (folder / "tone.txt").write_text("".join(f"{code:03x}\n" for code in tone_codes()))
         model_blocks.run_model(folder, SPECTRUM_BUILD, parameters, afps.serial_bits(sequence.ranks),
@@ -68,19 +70,28 @@ def main(argv=None):
         np.savetxt(folder / "spectrum.csv", np.column_stack([bins * CLOCK_MHZ / RECORD,
                    10 * np.log10(power[bins] / power[CYCLES] + 1e-30)]),
                    delimiter=",", header="frequency_mhz,level_dbc", comments="", fmt="%.5f")
-    except (KeyError, ValueError, BenchError, afps.AfpsError, measure.MeasureError, rawfile.RawError, OSError,
-            subprocess.TimeoutExpired) as error:
+    except (KeyError, ValueError, BenchError, afps.AfpsError, gates.GateError, measure.MeasureError,
+            rawfile.RawError, OSError, subprocess.TimeoutExpired) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 2
 
+    dynamics = parameters.dynamics
+    units = slice(0, model_blocks.UNITS)
+    lsb = slice(model_blocks.UNITS, model_blocks.CELLS)
     benchrun.report({
         "sfdr_dbc": f"{sfdr:.2f}",
         "spur_mhz": f"{spur_mhz:.4f}",
         "tone_mhz": f"{CYCLES * CLOCK_MHZ / RECORD:.4f}",
-        "model_delay_ns": f"{parameters.settling['delay_ns']:.4f}",
-        "model_tau_ns": f"{parameters.settling['tau_ns']:.4f}",
-        "model_delay_spread_ns": f"{parameters.settling['delay_spread_ns']:.4f}",
-        "model_tau_spread_ns": f"{parameters.settling['tau_spread_ns']:.4f}",
+        "model_on_delay_ns": f"{np.mean(dynamics.on_delay[units]):.4f}",
+        "model_off_delay_ns": f"{np.mean(dynamics.off_delay[units]):.4f}",
+        "model_on_tau_ns": f"{np.mean(dynamics.on_tau[units]):.4f}",
+        "model_off_tau_ns": f"{np.mean(dynamics.off_tau[units]):.4f}",
+        "model_lsb_on_delay_ns": f"{np.mean(dynamics.on_delay[lsb]):.4f}",
+        "model_lsb_off_delay_ns": f"{np.mean(dynamics.off_delay[lsb]):.4f}",
+        "model_lsb_on_tau_ns": f"{np.mean(dynamics.on_tau[lsb]):.4f}",
+        "model_lsb_off_tau_ns": f"{np.mean(dynamics.off_tau[lsb]):.4f}",
+        "model_delay_spread_ns": f"{max(np.ptp(dynamics.on_delay), np.ptp(dynamics.off_delay)):.4f}",
+        "model_tau_spread_ns": f"{max(np.ptp(dynamics.on_tau), np.ptp(dynamics.off_tau)):.4f}",
     })
     return 0
 

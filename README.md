@@ -84,7 +84,7 @@ resistance to 1.46 to 1.62 MΩ. signoff catches it on the full_scale row, and ag
 1.62 MΩ.
 
 The decoder is routed by the kit's OpenROAD flow (flow/tarseq_decoder, `make decoder-flow`)
-on a die of 471 µm × 471 µm at 40 % utilisation, 3,979 cells after synthesis, and timed
+on a die of 495 µm × 495 µm at 40 % utilisation, 4,607 cells after the flow's synthesis, and timed
 with OpenSTA on the routed database, one corner's Liberty at a time
 (slow_1p08V_125C and fast_1p32V_m40C). The worst setup path is the half-cycle rank compare
 into T at the slow corner and the worst hold path CODE into its register at the fast
@@ -98,7 +98,7 @@ signoff/msb_sources.toml passes DRC (the kit's KLayout deck), LVS (252 quarters 
 ports match, the 72 dummies dropped as shorted) and extraction, and its planted layout
 fault is caught by LVS. The drawn array is 134.6 µm × 164.3 µm (22,103 µm²) with 12.2 pF
 of extracted wiring, about 341 fF on each D port (against 15 fF estimated for the
-schematic), most of it coupling between neighbouring drain tracks. The five corner
+schematic), most of it coupling between neighbouring drain tracks. The six corner
 crossings outside CI are in doc/crossings.rst.
 
 ![Drawn MSB source array](doc/tarseq_msb_sources.png)
@@ -125,12 +125,26 @@ unit saw it. At 1.0 mA that is 0.090 mV, 0.0064 LSB at every MSB carry at slow_c
 ## Real-number model
 
 model/tarseq_model.sv is the converter in SystemVerilog with real outputs. The decoder
-inside it is rtl/tarseq_decoder.sv itself, serial port included. Its thermometer and binary
-outputs are retimed on the rising CLK, as the drivers do, and turned into the two output
-currents by the equations at the head of tarseq_model_levels: each cell adds its measured
-current to OUTP when on and takes it from OUTN, an on cell adds a conductance in proportion
-to its current and an off cell a fixed one, and each output is solved on its load line.
-Each new level is reached after the fitted switching delay along the fitted output pole.
+inside it is rtl/tarseq_decoder.sv itself, serial port included. Each of the 67 cells (63
+units, then LSB bits 0 to 3) is retimed on the rising CLK, as its driver is, and then moves
+its on-fraction toward its new state with its own delay and time constant, with separate
+figures for turning on and turning off. The two output currents are the static load-line
+solution of tarseq_model_levels, whose equations head the file, with each cell's current
+weighted by its on-fraction: a cell adds its measured current to OUTP by that fraction and
+takes it from OUTN, an on cell adds a conductance in proportion to its current and an off
+cell a fixed one, and each output is solved on its load line.
+
+A cell retimed to state s at the CLK rise t_e starts to move at t_s = t_e + d from the
+fraction f_s it has then, and follows
+
+    f(t) = s + (f_s − s) · exp(−(t − t_s) / τ),   t ≥ t_s
+
+with d and τ its on figures when it turns on and its off figures when it turns off. The
+model measures the time between consecutive CLK rises and stops with a fatal error when any
+delay reaches it, because the cell would then be retimed again before its move had
+started. It also stops on a missing, unknown or non-physical parameter and on any line of
+the file that it cannot read. tarseq_model_levels alone takes a file with or without the
+dynamic figures, so the decoder testbench can give it its own static files.
 
 Every parameter comes from a block run that the bench makes at the same corner and sample
 (tarseq/model_blocks.py), and the file model_parameters.txt holds them one name and value a
@@ -142,20 +156,83 @@ line:
 | base_p_a, base_n_a | The same run with every cell off |
 | g_on_s_per_a, g_off_s | Slopes of OUTN's and OUTP's currents with every cell off, each output stepped ±0.2 V |
 | load_p_ohm, load_n_ohm, hold_v, avdd_v | The loads' currents at the held level |
-| delay_ns, tau_ns | Unit 0 switched by one driver and the clock block, with the rest of the core held half on, fitted on both steps |
+| unitU_on_delay_ns, unitU_off_delay_ns, lsbB_on_delay_ns, lsbB_off_delay_ns | The dynamic block run: the steering core and both loads, every cell's gates replayed from a gate drive, all units turned on and then off, then the four LSB cells on and off, one CLK period (10 ns) each. Each group's delay from the CLK edge is fitted on the differential output between 20 and 90 % of the step, and a cell's delay is its group's plus its own gate crossing less the group's mean crossing |
+| unitU_on_tau_ns, unitU_off_tau_ns, lsbB_on_tau_ns, lsbB_off_tau_ns | The same run, the group's fitted time constant |
 
-The static decks expand the steering core and then both loads in the same order as the
-compared transistor deck, so they draw the same die, and both print unit 0's and the 8 µA
-cell's current as a sentinel (review case V7). The model agreement bench compares the
-model's INL with the transistors' at the 64 MSB codes and at 16k + 7 and 16k + 15, each as a
-DC operating point at the corner after the table found at 27 C. The spectrum bench plays a
-tone of 199 cycles in 4,096 codes (4.858 MHz) and takes the SFDR from the model's output
-sampled 16 times a CLK period, in the converter's first Nyquist zone.
+A gate drive gives every cell an on and an off waveform of its SWP and SWN gates, in ns
+after the CLK rise that retimes the cell (tarseq/gates.py). The spectrum bench takes it from
+one driver and the clock block and gives it to every cell, so its cells differ only between
+the unit and LSB groups. The dynamics bench takes every cell's own waveforms from a
+whole-circuit run. The dynamic block run checks each fitted step against the step that the
+static parameters give, within 2 %, so a group that did not switch, or another die, stops
+the bench.
+
+The static decks and the dynamic block run expand the steering core and then both loads in
+the same order as the compared transistor deck, so they draw the same die, and the static
+decks print unit 0's and the 8 µA cell's current as a sentinel (review case V7). The model
+agreement bench compares the model's INL with the transistors' at the 64 MSB codes and at
+16k + 7 and 16k + 15, each as a DC operating point at the corner after the table found at
+27 C. The spectrum bench plays a tone of 199 cycles in 4,096 codes (4.858 MHz) and takes
+the SFDR from the model's output sampled 16 times a CLK period, in the converter's first
+Nyquist zone.
+
+The model's SFDR includes each cell's static current and output conductance, and its
+delay and time constant for turning on and for turning off, so it sees the distortion of
+an on/off asymmetry and of a skew between cells. It leaves out the glitches of charge
+injection and clock feedthrough at the switches, the code-dependent coupling between the
+drain tracks of the drawn array, the nonlinearity of the output capacitance, and bounce on
+the supplies and the bias lines. The dynamics bench below holds the model's tone against
+the transistors' to bound what is left out.
 
 To run the model on its own, build it with `make model` (Icarus Verilog 13) and give it a
 spectrum run folder of a sign-off, which holds the three input files:
 
     make model-run MODEL_RUN=build/signoff/tarseq/spec/spectrum/tt_sample_1
+
+The spectrum testbench (build/model/model_spectrum.vvp) plays any record of codes in a loop
+with `+codes=FILE +record=N`, where the file holds exactly N codes in hexadecimal, one a
+line, and `+per_period=N` takes N samples a CLK period, N dividing 16. The record starts at
+the falling CLK edge before its code at index 64, which reaches the cells at the CLK rise
+15 ns later.
+
+## Dynamics on transistors
+
+A clocked cycle of the whole circuit costs about 18 CPU-seconds, so a tone through the
+whole chain does not fit CI. The dynamics bench (tarseq/dynamics.py) works in two steps at
+tt, on mismatch sample 1 with the extracted array:
+
+1. A whole-circuit run of four CLK cycles, with every T and B input driven straight (0, 0,
+   1, 0), keeps each cell's SWP and SWN waveforms at the switch block's ports around its on
+   and off edges. It prints the gates' crossing instant from the CLK edge, its level and the
+   slopes, and writes gates.csv with every cell's figures.
+2. Runs of the steering core and both loads alone replay those waveforms at reltol 1e-4
+   and a 100 ps step limit, with the table that the 27 C trim of the same die finds:
+   full-scale steps, the 511 to 512 and 15 to 16 carries and a mid-scale step (256 to
+   768), each way, and a coherent tone near 5 MHz. The steps print their settling time to
+   0.5 LSB from the CLK edge and their glitch impulse, the net area over 8 ns of the gap
+   between the step and the full-scale step of the same direction scaled to its size, in
+   pV·s and LSB·ns, with its peak in LSB.
+
+The tone's length comes from a pilot of its first 16 codes: the bench takes the longest
+record in its list whose Newton iterations, at the pilot's rate, fit a fixed count of
+66,000, so it depends on the circuit and not on the machine's load. Its spectrum is taken
+from the output sampled 16 times a CLK period, on time points that a marker source puts
+exactly at the sampling instants, in the converter's first Nyquist zone. The bench also
+takes the spectrum of the residual, the output less the ideal 10-bit levels of the same
+codes, with offset, gain and latency fitted, so the quantisation of a short record drops
+out. It prints the transistors' SFDR, the ideal levels' SFDR and the residual's largest
+spur in dB of the tone, then the same for the model on the same codes with its parameters
+from this bench's own block runs. Before the tone, the rested levels of the step run are
+held to the static levels of the block runs, within 0.02 LSB, to show that the runs drew
+one die.
+
+The bench draws its mismatch sample itself, from the corner's header with the kit's
+mismatch sections and seed 1, because signoff runs a row on mismatch samples only from two
+samples up and one tone already takes the bench's time. Two project rows stand on it:
+the transistors' residual spur at most −62 dBc (the specification's SFDR stretch figure,
+on transistors), and the model's residual spur no more than 3 dB below the transistors'.
+`make dynamics-check` runs a short version (a 64-code tone on the schematics, natural
+order, one driver's waveforms for every cell) for the planted faults.
 
 ## Error budget
 
@@ -219,7 +296,7 @@ Run the tests:
 | model/ | The real-number model of the converter in SystemVerilog |
 | flow/ | The decoder's configuration and script for the kit's OpenROAD flow |
 | benches/ | ngspice decks, the Icarus testbenches of the decoder and the model, the OpenSTA power script, the flow bench |
-| tarseq/ | AFPS search, error budget, measurements, the command benches, the model's block runs and the datasheet generator |
+| tarseq/ | AFPS search, error budget, measurements, the command benches, the model's block runs, the gate drives of the dynamics bench and the datasheet generator |
 | tests/ | pytest cases, test inputs in tests/cases, and planted faults in tests/faults |
 | signoff/ | The two configurations, the copies of the locked limits, and the pending list |
 | crossings/ | The corner crossings, run outside CI by `make crossings` |
@@ -232,17 +309,24 @@ Run the tests:
 | `tarseq-afps CURRENTS --order F --ranks F --bits F` | AFPS order, rank image and serial bit stream from 63 measured unit currents |
 | `tarseq-budget` | Pelgrom error budget of the unit at slow_cold, with the LSB array, the AVSS drop, the expected worst carry DNL and the area that intrinsic accuracy would need |
 | `make layout` | Draws build/gds/tarseq_msb_sources.gds (part of `make all`) |
-| `make crossings` | Runs the shortest bench of each block at the five corner crossings |
+| `make crossings` | Runs the shortest bench of each block at the six corner crossings |
 | `make model` | Builds the model's two Icarus testbenches (part of `make all`) |
 | `make model-run MODEL_RUN=F` | Runs the model on its own through the spectrum testbench, from the parameters, table and tone codes of one spectrum run folder F, and prints its SFDR |
-| `make model-check` | Runs the model's block runs at tt without mismatch and holds the model's full scale and output resistance to their limits |
+| `make model-check` | Runs the model's block runs at tt without mismatch and holds the model's full scale to its limits, and its output resistance at AVDD 3.0 V |
+| `make model-agreement-check` | Runs the model agreement bench on the schematics at tt, sample 1, and holds it to the project's 0.01 LSB |
+| `make dynamics-check` | Runs a 64-code tone on the schematics at tt, sample 1, on transistors and on the model, and holds both residual rows |
 | `make decoder-flow` | Places and routes the decoder with the kit's OpenROAD flow into build/flow |
 | `make datasheet SIGNOFF_RUN=F` | Writes the datasheet's plots and characteristics table from a sign-off run folder F |
 | `tarseq-measure LEVELS` | INL and DNL of a transfer in its own differential LSB |
 
-The serial image holds the 63 ranks, six bits each. It is sent unit 62 first, each rank MSB
-first, while SLOAD is low. After SLOAD rises the host keeps it high for 13 CLK cycles before it
-reads TABLE_OK, and after SLOAD falls it waits four CLK cycles before the next SCLK edge.
+The serial frame holds a CRC-6 of the image (x^6 + x + 1, from zero) and then the 63 ranks,
+six bits each, 384 bits or 48 bytes. It is sent CRC first, then unit 62 down to unit 0, each
+field MSB first, while SLOAD is low. The decoder loads it only when exactly 384 bits were
+shifted since SLOAD last fell, the CRC matches and the ranks are a permutation of 1..63;
+otherwise the table in use stays and TABLE_OK is low. After SLOAD rises the host keeps it high
+for 13 CLK cycles before it reads TABLE_OK, and after SLOAD falls it waits four CLK cycles
+before the next SCLK edge. SLOAD raised with no bit shifted reads the table in use back: four
+CLK cycles later SDO shows the first bit of its frame, and each rising SCLK edge the next.
 
 ## CPU time
 
