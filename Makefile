@@ -91,7 +91,7 @@ model-agreement-check: build/model/model_levels.vvp
 .PHONY: dynamics-check
 
 # A short tone on the steering core with one driver's gate waveforms, held to the residual row
-dynamics-check:
+dynamics-check: build/model/model_spectrum.vvp
 	$(PYTHON) -m tarseq.dynamics --check build/dynamics/check
 
 # The model on its own: the tone record of one spectrum run, from its parameters, table and codes

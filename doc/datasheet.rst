@@ -1,11 +1,9 @@
 Tarseq 10-bit 100 MS/s current-steering DAC
 ============================================
 
-Every table and plot below comes from one sign-off run, ``signoff run
-signoff/tarseq.toml`` on commit 7650b4d (this repository's build folder on an
-8-core machine, 21 December 2026), unless its caption names another source.
-The ``.ci/run`` of commit fa0d48a on a clean clone gave the same table of
-values.
+Every table and plot below comes from one sign-off run, the ``signoff run
+signoff/tarseq.toml`` inside the ``.ci/run`` of commit e2e0c1a on a clean clone
+(8-core machine, 21 December 2026), unless its caption names another source.
 
 Description
 -----------
@@ -311,6 +309,89 @@ The power row is set at tt only. The printed figures give the same activity at
 the other corners. The decoder's share is OpenSTA's figure with the typical
 Liberty at every corner. No noise figure is given, because no bench estimates
 one.
+
+Dynamic performance
+-------------------
+
+The dynamics bench times the converter on transistors at tt, on mismatch sample
+1, with the drawn array extracted. A whole-circuit run of four CLK cycles gives
+every cell's switch-gate waveforms, and the steering core and loads then replay
+them at reltol 1e-4. The table below gives its figures at the corner and
+sample of the run named at the head of this datasheet.
+
+.. list-table:: Steps and tone on transistors (tt, sample 1)
+   :header-rows: 1
+   :widths: 40 14 14 14 14
+
+   * - Step
+     - Settling to 0.5 LSB, ns
+     - Glitch, pV·s
+     - Glitch, LSB·ns
+     - Glitch peak, LSB
+   * - 0 to 1023
+     - 4.44
+     - reference
+     - reference
+     - reference
+   * - 1023 to 0
+     - 4.45
+     - reference
+     - reference
+     - reference
+   * - 511 to 512
+     - 1.37
+     - 0.93
+     - 1.16
+     - 2.19
+   * - 512 to 511
+     - 1.40
+     - −0.99
+     - −1.23
+     - 2.11
+   * - 15 to 16
+     - 1.47
+     - 1.15
+     - 1.43
+     - 2.33
+   * - 16 to 15
+     - 1.31
+     - −0.85
+     - −1.05
+     - 1.95
+   * - 256 to 768
+     - 4.09
+     - −0.33
+     - −0.41
+     - 0.56
+   * - 768 to 256
+     - 4.10
+     - 0.66
+     - 0.83
+     - 1.05
+
+Settling is timed from the CLK edge. The glitch impulse is the net area, over
+8 ns from the edge, of the gap between a step and the full-scale step of the
+same direction scaled to the same size, so a step that only repeats the
+full-scale response has none. One LSB is 0.802 mV of differential output.
+
+A coherent tone of 11 cycles in 224 codes (4.911 MHz) at
+100 MS/s gives an SFDR of 73.2 dBc in the first Nyquist zone, where ideal
+10-bit levels of the same codes give 73.1 dBc. A record this short is
+limited by its own quantisation, so the residual, the output less the ideal
+levels of the same codes with offset, gain and latency fitted, shows the
+converter's own errors: its largest spur is −84.0 dBc of the tone. The
+real-number model on the same codes gives 73.2 dBc and a residual spur
+of −84.6 dBc.
+
+The model's SFDR includes each cell's static current and output conductance,
+and its delay and time constant for turning on and for turning off, so it sees
+the distortion of an on/off asymmetry and of a skew between cells. It leaves out
+the glitches of charge injection and clock feedthrough at the switches, the
+code-dependent coupling between the drain tracks of the drawn array, the
+nonlinearity of the output capacitance, and bounce on the supplies and the bias
+lines. The SFDR row of the characteristics, on 4,096 codes through the model at
+every corner, is therefore held against this tone on transistors: the model's
+residual may be no more than 3 dB below the transistors'.
 
 Typical performance curves
 --------------------------

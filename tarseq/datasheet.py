@@ -42,6 +42,8 @@ PARAMETERS = {
     "stress.lv_settled_v": "Largest settled voltage on an lv device",
     "stress.lv_peak_v": "Largest instantaneous voltage on an lv device",
     "stress.hv_settled_v": "Largest settled voltage on an hv device",
+    "dynamics.residual_spur_dbc": "Residual spur of a tone near 5 MHz on transistors",
+    "dynamics.model_residual_margin_db": "Model residual spur less the transistors'",
 }
 
 # What each bench simulates. "Extracted array" is the drawn MSB source array from its
@@ -56,6 +58,7 @@ SOURCES = {
     "spectrum": "model",
     "decoder": "logic (RTL)",
     "decoder_flow": "routed decoder",
+    "dynamics": "extracted array and model",
 }
 
 # Logic rows are run once at tt, which stands for no corner or for the flow's own corners
@@ -92,15 +95,17 @@ PRINTED = [
     Figure("spectrum", "model_off_delay_ns", "Model off delay of the units from the CLK edge", "ns", "extracted array"),
     Figure("spectrum", "model_on_tau_ns", "Model on time constant of the units", "ns", "extracted array"),
     Figure("spectrum", "model_off_tau_ns", "Model off time constant of the units", "ns", "extracted array"),
-    Figure("dynamics", "sfdr_dbc", "SFDR of the tone on transistors, sample 1", "dBc", "extracted array", ("tt",)),
-    Figure("dynamics", "ideal_sfdr_dbc", "SFDR of ideal 10-bit levels of the same codes", "dBc", "ideal levels", ("tt",)),
-    Figure("dynamics", "model_sfdr_dbc", "SFDR of the model on the same codes", "dBc", "model", ("tt",)),
-    Figure("dynamics", "tone_mhz", "Tone frequency of the transistor run", "MHz", "extracted array", ("tt",)),
-    Figure("dynamics", "carry_511_up_settle_ns", "Settling of the 511 to 512 carry to 0.5 LSB", "ns", "extracted array", ("tt",)),
-    Figure("dynamics", "carry_511_up_glitch_pvs", "Glitch impulse of the 511 to 512 carry", "pV·s", "extracted array", ("tt",)),
-    Figure("dynamics", "carry_511_down_glitch_pvs", "Glitch impulse of the 512 to 511 carry", "pV·s", "extracted array", ("tt",)),
-    Figure("dynamics", "carry_15_up_glitch_pvs", "Glitch impulse of the 15 to 16 carry", "pV·s", "extracted array", ("tt",)),
-    Figure("dynamics", "carry_15_down_glitch_pvs", "Glitch impulse of the 16 to 15 carry", "pV·s", "extracted array", ("tt",)),
+    *(Figure("dynamics", name, label, unit, source, ("tt",)) for name, label, unit, source in [
+        ("sfdr_dbc", "SFDR of the tone on transistors, sample 1", "dBc", "extracted array"),
+        ("ideal_sfdr_dbc", "SFDR of ideal 10-bit levels of the same codes", "dBc", "ideal levels"),
+        ("model_sfdr_dbc", "SFDR of the model on the same codes", "dBc", "model"),
+        ("tone_mhz", "Tone frequency of the transistor run", "MHz", "extracted array"),
+        ("carry_511_up_settle_ns", "Settling of the 511 to 512 carry to 0.5 LSB", "ns", "extracted array"),
+        ("carry_511_up_glitch_pvs", "Glitch impulse of the 511 to 512 carry", "pV·s", "extracted array"),
+        ("carry_511_down_glitch_pvs", "Glitch impulse of the 512 to 511 carry", "pV·s", "extracted array"),
+        ("carry_15_up_glitch_pvs", "Glitch impulse of the 15 to 16 carry", "pV·s", "extracted array"),
+        ("carry_15_down_glitch_pvs", "Glitch impulse of the 16 to 15 carry", "pV·s", "extracted array"),
+    ]),
 ]
 
 

@@ -22,7 +22,6 @@ UNITS = gates.UNITS
 CELLS = gates.CELLS
 PERIOD = gates.PERIOD
 FIRST_EDGE = 5.0          # ns, first CLK rise
-MAX_STEP = "100p"         # transient step limit of the core runs
 
 # Whole-circuit gate run: every cell set off, then on and off
 GATE_PATTERN = (0, 0, 1, 0)
@@ -120,17 +119,10 @@ write sweep.raw
 """
 
 
-def clock_edges(times, clk, dvdd):
-    """Times of the rising CLK crossings of DVDD/2, ns."""
-    above = clk > dvdd / 2
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    return times[index] + (dvdd / 2 - clk[index]) * (times[index + 1] - times[index]) / (clk[index + 1] - clk[index])
-
-
 def gate_drive(raw, dvdd):
     """Every cell's on and off edges from the whole-circuit run."""
     times = raw["time"] * 1e9
-    edges = clock_edges(times, raw["v(clk)"], dvdd)
+    edges = model_blocks.rising_edges(times, raw["v(clk)"], dvdd)
     if edges.size != len(GATE_PATTERN):
         raise BenchError(f"the gate run shows {edges.size} CLK rises, expected {len(GATE_PATTERN)}")
     on_edge, off_edge = (edges[k] for k in GATE_TAKEN)
@@ -160,41 +152,6 @@ def gate_figures(drive):
 
 # Steering core runs
 
-def core_deck(title, header, netlist, drive, states, edges, stop, marks=()):
-    """Steering core and loads, every cell's gates replayed from the drive.
-
-    The core and the loads are expanded in the order of the model's static decks, so the
-    same sample is the same die. A source with a corner at each mark puts a time point
-    exactly on every sample instant."""
-    mark = ""
-    if len(marks):
-        words = " ".join(f"{time:.4f}n {index % 2}" for index, time in enumerate(marks))
-        mark = benchrun.wrap(f"vmark mark 0 pwl(0 0 {words})") + "\nrmark mark 0 1meg"
-    return f"""{title}
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/tarseq_core.spice
-vavdd avdd 0 {{vdd}}
-iref avdd iref 64u
-.nodeset v(iref)=1.2
-{drive.sources(states, edges)}
-{mark}
-{benchrun.steering_instance(UNITS)}
-xloadp outp avdd 0 tarseq_load
-xloadn outn avdd 0 tarseq_load
-
-.control
-set num_threads=1
-save time v(outp) v(outn)
-tran 10p {stop:.4f}n 0 {MAX_STEP}
-rusage all
-set filetype=binary
-write sweep.raw
-.endc
-.end
-"""
-
-
 def iterations(folder, name):
     """Newton iterations of a transient, from ngspice's rusage."""
     text = (folder / f"{name}.log").read_text(errors="replace")
@@ -210,7 +167,8 @@ def run_codes(folder, name, header, netlist, drive, ranks, codes, marks=(), tail
     states = gates.cell_states(np.concatenate([codes[-1:], codes]), ranks)
     edges = [FIRST_EDGE + PERIOD * k for k in range(codes.size)]
     stop = edges[-1] + tail
-    deck = core_deck(f"steering core, {name}", header, netlist, drive, states, edges, stop, marks)
+    deck = model_blocks.replay_deck(f"steering core, {name}", header, netlist, drive, states, edges, stop, "sweep",
+                                    marks)
     raw = benchrun.simulate(folder, name, deck, minutes=40)
     return raw, np.array(edges)
 

@@ -29,7 +29,7 @@ INSIDE = (0, 7, 15)      # LSB codes measured inside every MSB segment
 PERIOD = gates.PERIOD    # ns
 FIRST_EDGE = 1.0         # ns, first CLK rise of the fit run
 FIT_SPAN = (0.2, 0.9)    # part of a step fitted as an exponential
-MAX_STEP = "100p"        # transient step limit of the fit run
+MAX_STEP = "100p"        # transient step limit of the replayed core runs
 STEP_AGREEMENT = 0.02    # largest relative gap between a fitted step and the static levels' step
 DRIVER_FALL = 1.0        # ns, first CLK fall of the gate drive run
 DRIVER_MAX_STEP = "200p" # transient step limit of the gate drive run
@@ -404,12 +404,17 @@ def fit_pattern():
     return np.array(states), edges
 
 
-def dynamic_deck(header, netlist, drive):
-    """Steering core and loads, every cell's gates replayed from the drive in the fit
-    pattern. The core and loads are expanded as in the static decks, so a sample is
-    the same die."""
-    states, edges = fit_pattern()
-    return f"""model dynamic block run
+def replay_deck(title, header, netlist, drive, states, edges, stop, raw, marks=()):
+    """Steering core and loads, every cell's gates replayed from the drive.
+
+    The core and the loads are expanded as in the static decks, so a sample is the same
+    die. A source with a corner at each mark puts a time point exactly on every sample
+    instant."""
+    mark = ""
+    if len(marks):
+        words = " ".join(f"{time:.4f}n {index % 2}" for index, time in enumerate(marks))
+        mark = benchrun.wrap(f"vmark mark 0 pwl(0 0 {words})") + "\nrmark mark 0 1meg"
+    return f"""{title}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/tarseq_core.spice
@@ -417,6 +422,7 @@ vavdd avdd 0 {{vdd}}
 iref avdd iref 64u
 .nodeset v(iref)=1.2
 {drive.sources(states, edges)}
+{mark}
 {benchrun.steering_instance(UNITS)}
 xloadp outp avdd 0 tarseq_load
 xloadn outn avdd 0 tarseq_load
@@ -425,12 +431,19 @@ xloadn outn avdd 0 tarseq_load
 set num_threads=1
 set filetype=binary
 save time v(outp) v(outn)
-tran 10p {edges[-1] + PERIOD - 0.4:g}n 0 {MAX_STEP}
+tran 10p {stop:.4f}n 0 {MAX_STEP}
 rusage all
-write dynamic.raw
+write {raw}.raw
 .endc
 .end
 """
+
+
+def dynamic_deck(header, netlist, drive):
+    """The dynamic block run: every group on, then off, at the CLK period."""
+    states, edges = fit_pattern()
+    return replay_deck("model dynamic block run", header, netlist, drive, states, edges, edges[-1] + PERIOD - 0.4,
+                       "dynamic")
 
 
 def crossing(times, values, level, after):

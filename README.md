@@ -21,21 +21,23 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit fa0d48a with an empty HOME,
+The figures come from `.ci/run` on a clean clone of commit e2e0c1a with an empty HOME,
 where both configurations ended SIGNOFF PASS, with every row met and every planted fault
-caught. `signoff run signoff/tarseq.toml` on commit 7650b4d, whose circuits and benches are
-the same, gave the same table of values. Both use the kit's PSP models at the three locked
+caught (9 of 9 in signoff/tarseq.toml). It uses the kit's PSP models at the three locked
 corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
 passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The MSB source array is simulated
 from its extracted layout (capacitance only) in every bench. The other blocks are
 schematics with estimated wire loads. Linearity and the unit error are the worst of ten
-mismatch samples at each corner.
+mismatch samples at each corner, and the model rows the worst of three. Full scale, output
+resistance, settling, power and the stress rows run without mismatch, on the nominal die,
+so their figures leave the units' random errors out. The dynamics rows run once, at tt on
+mismatch sample 1.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
 | Code errors of the whole circuit (function_typical, function) | 0 | 0 | 0 | 0 | extracted array, other blocks schematic |
 | Settling of a full-scale step to 0.5 LSB, ns | ≤ 10 | 4.45 | 5.27 | 3.86 | extracted array, other blocks schematic |
-| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.40 (9.45 + 0.94) | 8.93 | 12.24 | extracted array, other blocks schematic |
+| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.43 (9.48 + 0.96) | 8.98 | 12.29 | extracted array, other blocks schematic |
 | INL after programming, LSB | ≤ 0.75 | 0.333 | 0.366 | 0.283 | extracted array, other blocks schematic |
 | DNL after programming, LSB | ≤ 0.75 | 0.410 | 0.455 | 0.343 | extracted array, other blocks schematic |
 | INL in the natural order, LSB (printed beside) | none | 0.684 | 0.755 | 0.578 | extracted array, other blocks schematic |
@@ -45,14 +47,18 @@ mismatch samples at each corner.
 | Largest settled lv terminal voltage, V (lv_settled) | ≤ 1.32 | 1.20 | 1.08 | 1.32 | schematic (driver, clock block) |
 | Largest instantaneous lv terminal voltage, V (lv_peak) | ≤ 1.6 | 1.239 | 1.144 | 1.345 | schematic (driver, clock block) |
 | Largest settled hv terminal voltage, V (hv_settled) | ≤ 3.6 | 3.3 | 3.0 | 3.6 | schematic (driver, clock block) |
-| Model INL against the transistors' INL, code by code, LSB (model_agreement, 3 samples) | ≤ 0.2 | 0.0004 | 0.0008 | 0.0004 | model against extracted array, other blocks schematic |
-| SFDR, 4.86 MHz tone at 100 MS/s, dBc (sfdr, stretch, 3 samples) | ≥ 62 | 82.21 | 81.45 | 82.19 | model |
+| Model INL against the transistors' INL, code by code, LSB (model_agreement, 3 samples) | ≤ 0.2 | 0.000375 | 0.000771 | 0.000381 | model against extracted array, other blocks schematic |
+| The same, held to the project's limit (model_agreement_project) | ≤ 0.01 | 0.000375 | 0.000771 | 0.000381 | as above |
+| SFDR, 4.86 MHz tone at 100 MS/s, dBc (sfdr, stretch, 3 samples) | ≥ 62 | 82.21 | 81.53 | 82.18 | model |
+| Residual spur of a 4.91 MHz tone on transistors, dBc (dynamics_residual_spur, sample 1) | ≤ −62 | −84.05 | | | extracted array, steering core replaying the whole circuit's gate waveforms |
+| Model's residual spur less the transistors', same codes, dB (dynamics_model_residual) | ≥ −3 | −0.51 | | | model against the row above |
 | Decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and model in Icarus |
-| Decoder setup and hold slack at its slow and fast corners, 5 % derate, ns | ≥ 0 | 1.324, 0.080 | | | routed decoder, OpenSTA |
+| Decoder setup and hold slack at its slow and fast corners, 5 % derate, ns | ≥ 0 | 1.205, 0.060 | | | routed decoder, OpenSTA |
 | Decoder routing violations | 0 | 0 | | | routed decoder |
 
-The three stress rows and the unit_error row are the project's own, not the
-specification's. The full_scale bench also prints, from the drawn array's ports only:
+The three stress rows, the unit_error row, model_agreement_project and the two dynamics rows
+are the project's own, not the specification's. The full_scale bench also prints, from the
+drawn array's ports only:
 
 | Figure (full_scale bench) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -61,10 +67,13 @@ specification's. The full_scale bench also prints, from the drawn array's ports 
 | Drop on the drawn array's AVSS return, mV | 0.090 | 0.090 | 0.090 |
 
 The power row is set at the typical corner only. At fast_hot the same activity draws
-12.24 mW, which no row judges. The decoder's 0.94 mW is OpenSTA's figure with the typical
+12.29 mW, which no row judges. The decoder's 0.96 mW is OpenSTA's figure with the typical
 Liberty at every corner. At fast_hot the lv devices see 1.32 V settled, exactly DVDD, and
 are above 1.32 V for 13.5 ns in all of the stress bench's 30 ns window (lv_time_above_ns),
-mostly by a few millivolts of coupling on nodes at DVDD, and at most 1.345 V.
+mostly by a few millivolts of coupling on nodes at DVDD, and at most 1.345 V. The stress
+bench also times the level shifting, from each CLK fall until the toggling driver's master
+latch is written: 2.56, 3.07 and 2.62 ns at tt, slow_cold and fast_hot, which leaves 2.44,
+1.93 and 2.38 ns of the 5 ns half period (shift_margin_ns).
 
 The model's parameters from the block runs of sample 1 (spectrum and model_agreement
 benches):
@@ -73,15 +82,38 @@ benches):
 |---|---|---|---|
 | Model full scale, mA | 1.0254 | 1.0253 | 1.0261 |
 | Model output resistance with every cell on one output, MΩ | 66.6 | 59.9 | 77.3 |
-| Switching delay from the CLK edge, ns | 0.882 | 1.075 | 0.869 |
-| Output time constant, ns | 0.445 | 0.533 | 0.359 |
+| Units' on and off delay from the CLK edge, ns | 0.891, 0.892 | 1.083, 1.080 | 0.880, 0.879 |
+| Units' on and off time constant, ns | 0.431, 0.434 | 0.521, 0.524 | 0.347, 0.347 |
+| LSB cells' on and off delay from the CLK edge, ns | 0.969, 0.983 | 1.153, 1.171 | 0.971, 0.979 |
 
-The SFDR is set by quantisation: the same tone through ideal 10-bit levels gives 82.1 dBc,
-and the model's static levels of slow_cold sample 2 give 81.5 dBc. The cascode-gate fault
+The SFDR of the model's 4,096-code tone is set by quantisation: the same tone through ideal
+10-bit levels gives 82.1 dBc. The cascode-gate fault
 (tests/faults/cascode_gate.patch) takes full scale to 0.832 to 0.887 mA and the output
 resistance to 1.46 to 1.62 MΩ. signoff catches it on the full_scale row, and again through
 `make model-check`, where the model's full scale reads 0.861 mA and its output resistance
 1.62 MΩ.
+
+The dynamics bench (tt, sample 1, extracted array) gives these steps on transistors. The
+glitch is the net area, over 8 ns from the CLK edge, of the gap between a step and the
+full-scale step of the same direction scaled to its size. One LSB is 0.802 mV.
+
+| Step | Settling to 0.5 LSB, ns | Glitch, pV·s | Glitch, LSB·ns | Glitch peak, LSB |
+|---|---|---|---|---|
+| 0 to 1023, 1023 to 0 | 4.44, 4.45 | reference | reference | reference |
+| 511 to 512, 512 to 511 | 1.37, 1.40 | 0.93, −0.99 | 1.16, −1.23 | 2.19, 2.11 |
+| 15 to 16, 16 to 15 | 1.47, 1.31 | 1.15, −0.85 | 1.43, −1.05 | 2.33, 1.95 |
+| 256 to 768, 768 to 256 | 4.09, 4.10 | −0.33, 0.66 | −0.41, 0.83 | 0.56, 1.05 |
+
+Its tone of 11 cycles in 224 codes (4.911 MHz) gives an SFDR of 73.20 dBc on transistors,
+against 73.06 dBc for ideal 10-bit levels of the same codes and 73.22 dBc for the model, so
+a record this short is set by its own quantisation. The residual, the output less the ideal
+levels, has its largest spur at −84.05 dBc of the tone (17.9 MHz), and the model's at
+−84.57 dBc. Planted faults show that both residual rows can fail, and the sign-off caught
+both: unit 31's OUTN switch wired to OUTP (tests/faults/switch_drain.patch) and the model
+with every unit at the mean (tests/faults/model_units_mean.patch). In runs of `make
+dynamics-check` on copies of the tree before commit e2e0c1a, with the same code, the first
+read −43.6 dBc in the short tone, against −71.4 dBc without a fault, and the second put the
+model's residual 10.9 dB below the transistors'.
 
 The decoder is routed by the kit's OpenROAD flow (flow/tarseq_decoder, `make decoder-flow`)
 on a die of 495 µm × 495 µm at 40 % utilisation, 4,607 cells after the flow's synthesis, and timed
@@ -330,33 +362,40 @@ CLK cycles later SDO shows the first bit of its frame, and each rising SCLK edge
 
 ## CPU time
 
-Each ngspice run uses one thread. The `.ci/run` of commit fa0d48a on this 8-core machine
-took 20.7 minutes and 133.5 CPU-minutes (user and system time of all its processes, builds
-and tests included). signoff/tarseq.toml took 20.0 minutes and 131.1 CPU-minutes,
-signoff/msb_sources.toml 24 seconds and 2.1 CPU-minutes. The project's line is 30 minutes on
-8 cores and 160 CPU-minutes, so that a 2-core machine stays inside CI's 120 minutes.
+Each ngspice run uses one thread. The `.ci/run` of commit e2e0c1a on this 8-core machine
+took 48.2 minutes and 257.1 CPU-minutes (user and system time of all its processes, builds
+and tests included). signoff/tarseq.toml took 46.9 minutes and 253.7 CPU-minutes, and
+signoff/msb_sources.toml 30 seconds and 2.7 CPU-minutes. Both figures are over the project's
+line of 30 minutes on 8 cores and 160 CPU-minutes, which keeps a 2-core machine inside CI's
+120 minutes, so the line stands on the pending list.
+
+This machine runs the same benches about twice as slowly as the one that measured the last
+run inside the line (133.5 CPU-minutes for commit fa0d48a). The linearity bench of commit
+5394174, run here alone at tt without mismatch, took 186.9 CPU-seconds, and that of e2e0c1a
+187.7, where the loaded CI run of fa0d48a took 65 to 125 s a run. Of the new work, the
+dynamics bench took 14.7 CPU-minutes, and the four faults on own commands take 2.8 to 3.7
+CPU-minutes each when run alone.
 
 The command benches print their own simulation CPU time (simulation_cpu_s, ngspice and
-Icarus). In that run:
+Icarus). In the run of e2e0c1a:
 
 | Bench | Runs | Each | Sum | Budget |
 |---|---|---|---|---|
-| function (code run, settling run) | 3 | 1,040 to 1,147 s | 55.2 CPU-min | 60 CPU-min |
-| linearity (static deck, corner deck) | 30 | 65 to 125 s, 88 s mean | 44.0 CPU-min | 40 CPU-min |
-| model_agreement (block deck, transistor deck, model) | 9 | 44 to 96 s, 74 s mean | 11.1 CPU-min | 30 CPU-min with spectrum |
-| spectrum (block deck, settling deck, model) | 9 | 53 to 82 s, 68 s mean | 10.2 CPU-min | |
-| decoder_flow (synthesis to routing, two timing runs) | 1 | about 4 CPU-min alone | | 12 CPU-min with decoder |
+| function (code run, settling run) | 3 | 1,347 to 1,462 s | 69.6 CPU-min | 60 CPU-min |
+| linearity (static deck, corner deck) | 30 | 129 to 193 s, 163 s mean | 81.3 CPU-min | 40 CPU-min |
+| model_agreement (block deck, transistor deck, model) | 9 | 101 to 231 s, 162 s mean | 24.3 CPU-min | 30 CPU-min with spectrum |
+| spectrum (block deck, gate drive run, dynamic block run, model) | 9 | 91 to 124 s, 107 s mean | 16.0 CPU-min | |
+| dynamics (gate run, block runs, steps, pilot, tone, model) | 1 | 884 s | 14.7 CPU-min | 20 CPU-min |
+| the rest of signoff/tarseq.toml (full_scale, output_resistance, stress, decoder bench, decoder flow, nine faults), by difference | | | about 48 CPU-min | |
 
-A run's CPU time grows with the load of the machine. The function bench took 963 to 998 s
-a run and linearity 37.5 CPU-minutes in the `.ci/run` of commit d317db9, with fewer benches
-beside them. The linearity bench gained only its curves file since then, so we read its
-line over budget here as load on the machine, not a longer bench.
+signoff starts a bench when the first row that needs it comes up, and the locked rows come
+first, so the dynamics bench started 24 minutes into the run, when every other bench had
+started, and its 15 minutes set the end of the spec check. The faults took 7.4 minutes after
+it. Four of the nine faults run own commands (`make model-agreement-check` twice, `make
+dynamics-check` twice).
 
-The function bench's code run takes about 70 % of its time, at some 250 time points for
-every CLK cycle, because the clock tree and all 67 retimers switch on every edge. Setting
-ngspice's trtol back to 7 for that run (`set xtrtol=7`, since XSPICE devices force it to
-1) cut its CPU time by 42 % in one comparison run of the code run alone at tt (on the
-first drawn array, before the quarter grew). The code errors stayed at 0 and the levels
-within 0.002 LSB, but the analog power moved by 0.2 % (9.456 to 9.478 mW), so it was not
-taken.
-
+The function bench's code run takes most of its time, because the clock tree and all 67
+retimers switch on every edge. It now sets ngspice's trtol back to 7 (`set xtrtol=7`, since
+XSPICE devices force it to 1). In a comparison of two function bench runs at tt on commit
+5394174 (design notes, "The code run takes trtol 7"), every figure it prints stayed the same
+but the power, which moved by 0.022 mW, 1.4 % of its margin to the 12 mW limit.
