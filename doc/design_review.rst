@@ -247,7 +247,7 @@ Review of the built specification
 The built converter was read again once it signed off, with the serial port,
 the model and the flow tried on cases of their own, and the plan beyond the
 specification was read against it (cases P1 to P5). This part came with the
-repairs below. W4, W6, W7 and W8 are taken by later parts of the plan and
+repairs below. W4, W6, W7, W8 and P4 are taken by later parts of the plan and
 stand on the pending list until then.
 
 .. list-table::
@@ -378,8 +378,8 @@ stand on the pending list until then.
      - The residual, the output less the ideal levels of the same codes with
        latency fitted, is held at −62 dBc on transistors, and the model's
        residual may not be more than 3 dB better. The core runs use reltol
-       1e-4. A 128-code tone at step limits of 100 ps and 50 ps read residual
-       spurs of −68.11 and −67.97 dBc.
+       1e-4. A 128-code tone in the natural order at step limits of 100 ps and
+       50 ps read residual spurs of −68.11 and −67.97 dBc.
      - dynamics rows; tests/test_dynamics.py
    * - P3
      - Read-back and the frame count conflicted: a read by shifting counts as

@@ -23,7 +23,8 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 
 The figures come from `.ci/run` on a clean clone of commit e2e0c1a with an empty HOME,
 where both configurations ended SIGNOFF PASS, with every row met and every planted fault
-caught (9 of 9 in signoff/tarseq.toml). It uses the kit's PSP models at the three locked
+caught (9 of 9 in signoff/tarseq.toml). The `.ci/run` of commit 7ed85fe, whose circuits and
+benches are the same, gave the same table of values. It uses the kit's PSP models at the three locked
 corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
 passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The MSB source array is simulated
 from its extracted layout (capacitance only) in every bench. The other blocks are
@@ -111,16 +112,16 @@ levels, has its largest spur at −84.05 dBc of the tone (17.9 MHz), and the mod
 −84.57 dBc. Planted faults show that both residual rows can fail, and the sign-off caught
 both: unit 31's OUTN switch wired to OUTP (tests/faults/switch_drain.patch) and the model
 with every unit at the mean (tests/faults/model_units_mean.patch). In runs of `make
-dynamics-check` on copies of the tree before commit e2e0c1a, with the same code, the first
+dynamics-check` on copies of the working tree made shortly before commit e2e0c1a, the first
 read −43.6 dBc in the short tone, against −71.4 dBc without a fault, and the second put the
 model's residual 10.9 dB below the transistors'.
 
 The decoder is routed by the kit's OpenROAD flow (flow/tarseq_decoder, `make decoder-flow`)
 on a die of 495 µm × 495 µm at 40 % utilisation, 4,607 cells after the flow's synthesis, and timed
 with OpenSTA on the routed database, one corner's Liberty at a time
-(slow_1p08V_125C and fast_1p32V_m40C). The worst setup path is the half-cycle rank compare
-into T at the slow corner and the worst hold path CODE into its register at the fast
-corner. Two limits of this timing are known. Both corners use the flow's one nominal RC
+(slow_1p08V_125C and fast_1p32V_m40C). In the run of e2e0c1a the worst setup check is the
+recovery of a T flop's reset, released by the reset synchroniser, at the slow corner, and
+the worst hold check the removal of an active-table flop's reset at the fast corner. Two limits of this timing are known. Both corners use the flow's one nominal RC
 extraction, and the Liberty comes from the kit while the cell LEF and GDS are the flow's
 own platform copies, one kit revision older.
 
@@ -362,37 +363,37 @@ CLK cycles later SDO shows the first bit of its frame, and each rising SCLK edge
 
 ## CPU time
 
-Each ngspice run uses one thread. The `.ci/run` of commit e2e0c1a on this 8-core machine
-took 48.2 minutes and 257.1 CPU-minutes (user and system time of all its processes, builds
-and tests included). signoff/tarseq.toml took 46.9 minutes and 253.7 CPU-minutes, and
-signoff/msb_sources.toml 30 seconds and 2.7 CPU-minutes. Both figures are over the project's
-line of 30 minutes on 8 cores and 160 CPU-minutes, which keeps a 2-core machine inside CI's
-120 minutes, so the line stands on the pending list.
+Each ngspice run uses one thread. The `.ci/run` of commit 7ed85fe on this 8-core machine
+took 49.7 minutes and 272.6 CPU-minutes (user and system time of all its processes, builds
+and tests included). signoff/tarseq.toml took 48.5 minutes and 268.5 CPU-minutes, and
+signoff/msb_sources.toml 38 seconds and 3.5 CPU-minutes. The run of e2e0c1a took 48.2 and
+257.1. Both are over the project's line of 30 minutes on 8 cores and 160 CPU-minutes, which
+keeps a 2-core machine inside CI's 120 minutes, so the line stands on the pending list.
 
 This machine runs the same benches about twice as slowly as the one that measured the last
 run inside the line (133.5 CPU-minutes for commit fa0d48a). The linearity bench of commit
 5394174, run here alone at tt without mismatch, took 186.9 CPU-seconds, and that of e2e0c1a
 187.7, where the loaded CI run of fa0d48a took 65 to 125 s a run. Of the new work, the
-dynamics bench took 14.7 CPU-minutes, and the four faults on own commands take 2.8 to 3.7
+dynamics bench took 14.1 CPU-minutes, and the four faults on own commands take 2.8 to 3.7
 CPU-minutes each when run alone.
 
 The command benches print their own simulation CPU time (simulation_cpu_s, ngspice and
-Icarus). In the run of e2e0c1a:
+Icarus). In the run of 7ed85fe:
 
 | Bench | Runs | Each | Sum | Budget |
 |---|---|---|---|---|
-| function (code run, settling run) | 3 | 1,347 to 1,462 s | 69.6 CPU-min | 60 CPU-min |
-| linearity (static deck, corner deck) | 30 | 129 to 193 s, 163 s mean | 81.3 CPU-min | 40 CPU-min |
-| model_agreement (block deck, transistor deck, model) | 9 | 101 to 231 s, 162 s mean | 24.3 CPU-min | 30 CPU-min with spectrum |
-| spectrum (block deck, gate drive run, dynamic block run, model) | 9 | 91 to 124 s, 107 s mean | 16.0 CPU-min | |
-| dynamics (gate run, block runs, steps, pilot, tone, model) | 1 | 884 s | 14.7 CPU-min | 20 CPU-min |
+| function (code run, settling run) | 3 | 1,490 to 1,537 s | 75.3 CPU-min | 60 CPU-min |
+| linearity (static deck, corner deck) | 30 | 149 to 218 s, 178 s mean | 89.2 CPU-min | 40 CPU-min |
+| model_agreement (block deck, transistor deck, model) | 9 | 109 to 233 s, 175 s mean | 26.3 CPU-min | 30 CPU-min with spectrum |
+| spectrum (block deck, gate drive run, dynamic block run, model) | 9 | 89 to 139 s, 106 s mean | 16.0 CPU-min | |
+| dynamics (gate run, block runs, steps, pilot, tone, model) | 1 | 844 s | 14.1 CPU-min | 20 CPU-min |
 | the rest of signoff/tarseq.toml (full_scale, output_resistance, stress, decoder bench, decoder flow, nine faults), by difference | | | about 48 CPU-min | |
 
-signoff starts a bench when the first row that needs it comes up, and the locked rows come
-first, so the dynamics bench started 24 minutes into the run, when every other bench had
-started, and its 15 minutes set the end of the spec check. The faults took 7.4 minutes after
-it. Four of the nine faults run own commands (`make model-agreement-check` twice, `make
-dynamics-check` twice).
+In both runs signoff started the benches in the order of the rows that need them, the locked
+rows first, so the dynamics bench started 26.6 minutes into the run of 7ed85fe, once every
+other bench had started, and its 14 minutes set the end of the spec check (40.8 minutes).
+The faults took 7.7 minutes after it. Four of the nine faults run own commands (`make
+model-agreement-check` twice, `make dynamics-check` twice).
 
 The function bench's code run takes most of its time, because the clock tree and all 67
 retimers switch on every edge. It now sets ngspice's trtol back to 7 (`set xtrtol=7`, since
