@@ -175,12 +175,16 @@ def run_codes(folder, name, header, netlist, drive, ranks, codes, marks=(), tail
 
 # Steps
 
+def rested(times, level, edges, index):
+    """Mean level over the last period before edge index."""
+    return rawfile.mean_over(times, level, edges[index] - PERIOD, edges[index] - 0.5)
+
+
 @dataclass
 class Step:
     name: str
     start: int
     end: int
-    edge: float
     settle_ns: float
     glitch_vns: float
     glitch_peak_lsb: float
@@ -208,8 +212,7 @@ def step_figures(raw, edges, moves):
     grid = np.linspace(0, GLITCH_WINDOW, 4001)
 
     def rest(index):
-        """Mean level over the last period before edge index."""
-        return rawfile.mean_over(times, level, edges[index] - PERIOD, edges[index] - 0.5)
+        return rested(times, level, edges, index)
 
     def shape(index):
         before, after = rest(index), rest(index + REST)
@@ -233,7 +236,7 @@ def step_figures(raw, edges, moves):
         settle = measure.settling_time(times, level, edges[index], after, lsb, stop=edges[index + REST] - 0.5)
         gap = wave - before - (after - before) * responses[end > start]
         impulse = float(np.trapezoid(gap, grid))
-        figures.append(Step(name, start, end, edges[index], settle, impulse, float(np.max(np.abs(gap))) / lsb))
+        figures.append(Step(name, start, end, settle, impulse, float(np.max(np.abs(gap))) / lsb))
     return figures, lsb, delay
 
 
@@ -283,6 +286,14 @@ def residual(samples, codes, record):
     if not 0 < latency < LATENCY_PERIODS * PERIOD - PERIOD / SAMPLES_PER_PERIOD:
         raise BenchError(f"the record's latency of {latency:.3f} ns sits at the end of its search")
     return rest, ideal, latency
+
+
+def tone_samples(folder, header, netlist, drive, ranks, record, cycles):
+    """The core playing a tone, sampled on exact time points; returns the codes too."""
+    codes = tone_codes(record, cycles)
+    marks = sample_marks(record)
+    raw, _ = run_codes(folder, "tone", header, netlist, drive, ranks, codes, marks=marks)
+    return codes, np.interp(marks, raw["time"] * 1e9, raw["v(outn)"] - raw["v(outp)"])
 
 
 def spur_dbc(samples, reference, cycles, record):
@@ -336,7 +347,7 @@ def same_die(raw, edges, moves, parameters, ranks, lsb):
     codes, found = [], []
     for _, start, _, index in moves:
         codes.append(start)
-        found.append(rawfile.mean_over(times, level, edges[index] - PERIOD, edges[index] - 0.5))
+        found.append(rested(times, level, edges, index))
     codes, found = np.array(codes), np.array(found)
     model = static_levels(parameters, codes, ranks)
     zero, full = np.flatnonzero(codes == 0)[0], np.flatnonzero(codes == 1023)[0]
@@ -373,10 +384,7 @@ def main():
         run_codes(folder, "pilot", header, netlist, drive, ranks, pilot)
         per_code = iterations(folder, "pilot") / PILOT_CODES
         record, cycles = tone_choice(per_code)
-        codes = tone_codes(record, cycles)
-        marks = sample_marks(record)
-        raw, _ = run_codes(folder, "tone", header, netlist, drive, ranks, codes, marks=marks)
-        samples = np.interp(marks, raw["time"] * 1e9, raw["v(outn)"] - raw["v(outp)"])
+        codes, samples = tone_samples(folder, header, netlist, drive, ranks, record, cycles)
         transistors = spectrum_figures(samples, codes, cycles, record)
         np.savetxt(folder / "tone_samples.csv", samples, fmt="%.9e")
 
@@ -387,7 +395,8 @@ def main():
         print(f"dynamics: {error}", file=sys.stderr)
         return 2
 
-    on, off = drive.crossings()
+    on = np.array([row[2] for row in rows if row[1] == "on"])
+    off = np.array([row[2] for row in rows if row[1] == "off"])
     levels = np.array([row[3] for row in rows])
     figures = {
         "gate_on_crossing_ns": f"{np.mean(on):.4f}",
@@ -426,8 +435,6 @@ def main():
     return 0
 
 
-
-
 # Short check of the residual rows
 
 SHORT_TONE = (64, 3)
@@ -444,8 +451,7 @@ def check_setup(folder):
     rows = model_check.rows(model_check.CONFIG)
     corner, _, _ = model_check.locked()
     header = model_check.setup(folder, corner, corner["vdd"], sample=SAMPLE)
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in CHECK_CELLS))
+    netlist = model_check.schematics(folder, CHECK_CELLS)
     return header, netlist, corner["vdd"], corner["params"]["dvdd"], rows[SPUR_ROW]["max"], rows[MARGIN_ROW]["min"]
 
 
@@ -457,8 +463,6 @@ def check_main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder.resolve()
     record, cycles = SHORT_TONE
-    codes = tone_codes(record, cycles)
-    marks = sample_marks(record)
     ranks = list(range(1, UNITS + 1))
     misses = 0
     try:
@@ -466,8 +470,7 @@ def check_main(argv=None):
         header, netlist, vdd, dvdd, spur_limit, margin_limit = check_setup(folder)
         drive = model_blocks.driver_run(folder, header, netlist, dvdd)
 
-        raw, _ = run_codes(folder, "tone", header, netlist, drive, ranks, codes, marks=marks)
-        samples = np.interp(marks, raw["time"] * 1e9, raw["v(outn)"] - raw["v(outp)"])
+        codes, samples = tone_samples(folder, header, netlist, drive, ranks, record, cycles)
         spur = spectrum_figures(samples, codes, cycles, record)["residual_spur"]
         print(f"residual_spur_dbc = {spur:.2f}", flush=True)
         if spur > spur_limit:

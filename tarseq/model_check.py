@@ -84,9 +84,9 @@ def setup(folder, corner, vdd, sample=None, name="header"):
     return header
 
 
-def schematics(folder):
+def schematics(folder, cells=CELLS):
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in CELLS))
+    netlist.write_text("".join(f".include {ROOT / 'spice' / cell}.spice\n" for cell in cells))
     return netlist
 
 
