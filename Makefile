@@ -31,12 +31,12 @@ STDCELL_TYPICAL := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Every kit cell model draws an Icarus "ifnone" warning, so those are hidden.
 IFNONE := sorry: ifnone with an edge-sensitive path
-ICARUS = iverilog -g2012 -s tarseq_decoder_cosim -o $@ $^ $(STDCELL_MODELS) 2>$@.log; \
+ICARUS = iverilog -g2012 -I rtl -s tarseq_decoder_cosim -o $@ $(filter-out %.svh,$^) $(STDCELL_MODELS) 2>$@.log; \
 	status=$$?; grep -v "$(IFNONE)" $@.log >&2; exit $$status
 
 # Set flops become reset flops with inverters, since the kit has no set flop.
 SYNTH_SCRIPT = read_liberty -lib $(STDCELL_TYPICAL); \
-	read_slang rtl/tarseq_decoder.sv --top tarseq_decoder; \
+	read_slang -I rtl rtl/tarseq_decoder.sv --top tarseq_decoder; \
 	synth -top tarseq_decoder -flatten; \
 	dfflegalize -cell \$$_DFF_PN0_ 01; \
 	dfflibmap -liberty $(STDCELL_TYPICAL); \
@@ -50,7 +50,7 @@ SYNTH_SCRIPT = read_liberty -lib $(STDCELL_TYPICAL); \
 
 rtl: build/rtl/tarseq_decoder.vvp
 
-build/rtl/tarseq_decoder.vvp: rtl/tarseq_decoder.sv rtl/tarseq_decoder_cosim.sv
+build/rtl/tarseq_decoder.vvp: rtl/tarseq_decoder.sv rtl/tarseq_decoder_cosim.sv rtl/tarseq_frame.svh
 	mkdir -p build/rtl
 	$(ICARUS)
 
@@ -60,7 +60,7 @@ decoder-bench:
 # The function bench runs the netlist in d_cosim and takes its power from the activity
 decoder-synth: build/rtl/tarseq_decoder_synth.vvp
 
-build/rtl/tarseq_decoder_synth.v: rtl/tarseq_decoder.sv
+build/rtl/tarseq_decoder_synth.v: rtl/tarseq_decoder.sv rtl/tarseq_frame.svh
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/tarseq_decoder_synth.log -p "$(SYNTH_SCRIPT)"
 
@@ -70,7 +70,7 @@ build/rtl/tarseq_decoder_synth.vvp: rtl/tarseq_decoder_cosim.sv build/rtl/tarseq
 # Real-number model
 
 MODEL_SOURCES := model/tarseq_model.sv rtl/tarseq_decoder.sv
-MODEL_BENCHES := build/model/model_levels.vvp build/model/model_spectrum.vvp
+MODEL_BENCHES := build/model/model_levels.vvp build/model/model_spectrum.vvp build/model/decoder_states.vvp
 
 .PHONY: model model-check model-run
 
@@ -82,7 +82,8 @@ model-check:
 
 .PHONY: model-agreement-check
 
-# The agreement bench at the typical corner and one mismatch sample, held to the project's row
+# The agreement bench at the typical corner and one mismatch sample, at the MSB codes and
+# full scale, held to the project's row
 model-agreement-check: build/model/model_levels.vvp
 	$(PYTHON) -m tarseq.model_check --agreement build/model/agreement
 
@@ -104,9 +105,9 @@ model-run: build/model/model_spectrum.vvp
 		+serial_bits=$(abspath $(MODEL_RUN))/serial_bits.txt +tone=$(abspath $(MODEL_RUN))/tone.txt
 	$(PYTHON) -m tarseq.spectrum --samples build/model/run/samples.txt
 
-build/model/%.vvp: benches/%_tb.sv $(MODEL_SOURCES) benches/model_table_load.svh
+build/model/%.vvp: benches/%_tb.sv $(MODEL_SOURCES) benches/model_table_load.svh rtl/tarseq_frame.svh
 	mkdir -p build/model
-	iverilog -g2012 -I benches -s $*_tb -o $@ $< $(MODEL_SOURCES) $(STDCELL_MODELS) 2>$@.log; \
+	iverilog -g2012 -I benches -I rtl -s $*_tb -o $@ $< $(MODEL_SOURCES) $(STDCELL_MODELS) 2>$@.log; \
 	status=$$?; grep -v "$(IFNONE)" $@.log >&2; exit $$status
 
 # Drawn MSB source array

@@ -9,7 +9,7 @@ mkdir -p "$out"
 
 # The kit's cell models trip Icarus's "ifnone" warning on every cell, so
 # those lines are dropped and everything else is shown.
-iverilog -g2012 -s decoder_tb -o "$out/decoder_tb.vvp" \
+iverilog -g2012 -I "$root/rtl" -s decoder_tb -o "$out/decoder_tb.vvp" \
     "$root/rtl/tarseq_decoder.sv" "$root/model/tarseq_model.sv" "$root/benches/decoder_tb.sv" \
     "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" >"$out/compile.log" 2>&1
 status=$?

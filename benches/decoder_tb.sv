@@ -4,20 +4,23 @@
 
 module decoder_tb;
 
-    localparam int UNITS = 63;
+    `include "tarseq_frame.svh"
+
     localparam int CELLS = UNITS + 4;
-    localparam int IMAGE_BITS = 6 * UNITS;
-    localparam int FRAME_BITS = IMAGE_BITS + 6;
     localparam int LOAD_CYCLES = 11;
     localparam int POLL_CYCLES = 13;
     localparam int SETTLE_CYCLES = 4;
     localparam int READ_CYCLES = 4;
+    localparam int SEARCH_TRIES = 2000;
 
-    // CRC of the natural order's image, from the known-answer test of serial_bits
-    localparam logic [5:0] NATURAL_CRC = 6'b001100;
+    // CRC of the natural order's frame, from the known-answer test of serial_bits
+    localparam logic [CRC_BITS-1:0] NATURAL_CRC = 16'h0605;
 
-    typedef logic [IMAGE_BITS-1:0] image_t;
-    typedef logic [FRAME_BITS-1:0] frame_t;
+    typedef logic [IMAGE_BITS-1:0]   image_t;
+    typedef logic [FRAME_BITS-1:0]   frame_t;
+    typedef logic [CRC_BITS-1:0]     crc_t;
+    typedef logic [PAD_BITS-1:0]     pad_t;
+    typedef logic [CHECKED_BITS-1:0] checked_t;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -115,13 +118,19 @@ module decoder_tb;
     endfunction
 
     function automatic logic [5:0] rank_of(input image_t image, input int unit);
-        return image[6*unit +: 6];
+        return image[RANK_BITS*unit +: RANK_BITS];
     endfunction
 
     function automatic image_t with_rank(input image_t image, input int unit,
                                          input logic [5:0] rank);
         with_rank = image;
-        with_rank[6*unit +: 6] = rank;
+        with_rank[RANK_BITS*unit +: RANK_BITS] = rank;
+    endfunction
+
+    function automatic int unit_of(input image_t image, input logic [5:0] rank);
+        unit_of = -1;
+        for (int u = 0; u < UNITS; u++)
+            if (rank_of(image, u) == rank) unit_of = u;
     endfunction
 
     function automatic image_t with_swap(input image_t image, input int first_unit,
@@ -130,21 +139,23 @@ module decoder_tb;
         with_swap = with_rank(with_swap, second_unit, rank_of(image, first_unit));
     endfunction
 
-    // CRC-6, x^6 + x + 1, register from zero, the image in send order
-    function automatic logic [5:0] crc_of(input image_t image);
-        logic [5:0] crc;
-        logic       feedback;
-        crc = '0;
-        for (int k = IMAGE_BITS - 1; k >= 0; k--) begin
-            feedback = crc[5] ^ image[k];
-            crc = {crc[4:0], 1'b0} ^ {4'd0, feedback, feedback};
-        end
+    // CRC of the pad bits and the image in send order
+    function automatic crc_t crc_of(input checked_t checked);
+        crc_t crc;
+        crc = crc_t'(CRC_START);
+        for (int k = CHECKED_BITS - 1; k >= 0; k--)
+            crc = {crc[CRC_BITS-2:0], 1'b0}
+                  ^ (crc[CRC_BITS-1] ^ checked[k] ? crc_t'(CRC_POLY) : crc_t'(0));
         return crc;
     endfunction
 
-    // Frame in send order from bit FRAME_BITS-1 down: the CRC, then the image
+    // Frame in send order from bit FRAME_BITS-1 down: the CRC, the pad bits, the image
+    function automatic frame_t padded_frame(input pad_t pad, input image_t image);
+        return {crc_of({pad, image}), pad, image};
+    endfunction
+
     function automatic frame_t frame_of(input image_t image);
-        return {crc_of(image), image};
+        return padded_frame('0, image);
     endfunction
 
     function automatic logic first_bit(input image_t image);
@@ -153,35 +164,77 @@ module decoder_tb;
         return frame[FRAME_BITS-1];
     endfunction
 
-    // A table whose frame a reload short by 6k bits leaves whole
-    // The shift register keeps the first 6k bits of the old frame, which are
-    // the ranks of units k-1..0 of the table loaded before. The returned
-    // table puts the new frame's first k fields there, so that the short
-    // reload leaves exactly the new frame, with its CRC, in the register and
-    // only the count can reject it. It clears fits when the new frame's CRC
-    // is 0 or repeats one of the ranks it has to sit beside.
-    task automatic table_for_short(input image_t later, input int fields,
+    // CRC-6 of the image (x^6 + x + 1, from zero), the check of the earlier
+    // 384-bit frame, to show that the exchange case is one it missed
+    function automatic logic [5:0] crc6_of(input image_t image);
+        logic [5:0] crc;
+        crc = '0;
+        for (int k = IMAGE_BITS - 1; k >= 0; k--)
+            crc = {crc[4:0], 1'b0} ^ (crc[5] ^ image[k] ? 6'b000011 : 6'b000000);
+        return crc;
+    endfunction
+
+    // A table whose frame a reload short by some bits leaves whole
+    // The shift register keeps the last bits of the old frame on top of the
+    // short reload, and those are the low ranks of the table loaded before.
+    // The returned table holds there the new frame's first bits, so that the
+    // reload leaves exactly the new frame in the register and only the count
+    // can reject it. Units wholly under those bits take the ranks they spell,
+    // the unit cut by them a free rank with the right low bits, and the other
+    // units the ranks left. It clears fits when a spelled rank is 0 or
+    // repeats, or no free rank ends in the right bits.
+    task automatic table_for_short(input image_t later, input int short_bits,
                                    output image_t earlier, output bit fits);
         frame_t     frame;
         logic [5:0] field;
         bit [63:0]  used;
-        int         unit;
+        int         whole, low_bits, unit;
+        bit         placed;
         frame = frame_of(later);
+        whole = short_bits / RANK_BITS;
+        low_bits = short_bits % RANK_BITS;
         used = '0;
         earlier = '0;
         fits = 1'b1;
-        for (int i = 0; i < fields; i++) begin
-            field = frame[FRAME_BITS - 6*(i + 1) +: 6];
-            if (field == 6'd0 || used[field]) fits = 1'b0;
+
+        // Bit k of the old frame, for k below short_bits, is bit
+        // FRAME_BITS - short_bits + k of the new one
+        for (int u = 0; u < whole; u++) begin
+            field = frame[FRAME_BITS - short_bits + RANK_BITS*u +: RANK_BITS];
+            if (field == '0 || used[field]) fits = 1'b0;
             used[field] = 1'b1;
-            earlier = with_rank(earlier, fields - 1 - i, field);
+            earlier = with_rank(earlier, u, field);
         end
-        unit = fields;
-        for (int rank = 1; rank <= UNITS; rank++)
+
+        unit = whole;
+        if (low_bits != 0) begin
+            field = 6'(frame >> (FRAME_BITS - low_bits));
+            placed = 1'b0;
+            for (int rank = 1; rank <= UNITS && !placed; rank++)
+                if (!used[rank] && rank % (1 << low_bits) == field) begin
+                    earlier = with_rank(earlier, unit, 6'(rank));
+                    used[rank] = 1'b1;
+                    placed = 1'b1;
+                end
+            if (!placed) fits = 1'b0;
+            unit++;
+        end
+
+        for (int rank = 1; rank <= UNITS && unit < UNITS; rank++)
             if (!used[rank]) begin
                 earlier = with_rank(earlier, unit, 6'(rank));
                 unit++;
             end
+    endtask
+
+    // Bounded search of a later table and the table to load before it
+    task automatic pair_for_short(input int short_bits, output image_t earlier_table,
+                                  output image_t later_table, output bit found);
+        found = 1'b0;
+        for (int try_count = 0; try_count < SEARCH_TRIES && !found; try_count++) begin
+            later_table = shuffled_order();
+            table_for_short(later_table, short_bits, earlier_table, found);
+        end
     endtask
 
     function automatic logic [62:0] expected_units(input image_t table_image,
@@ -277,7 +330,7 @@ module decoder_tb;
             sclk_pulse(next_random() % 2);
     endtask
 
-    // The frame as 48 bytes, MSB of the first byte first, with SCLK held low
+    // The frame as 50 bytes, MSB of the first byte first, with SCLK held low
     // for gap ns between bytes while CLK runs
     task automatic send_bytes(input frame_t frame, input int gap);
         for (int byte_index = 0; byte_index < FRAME_BITS / 8; byte_index++) begin
@@ -287,7 +340,7 @@ module decoder_tb;
     endtask
 
     // Read-back
-    // SLOAD raised on an empty frame, READ_CYCLES of CLK, then the 384 bits
+    // SLOAD raised on an empty frame, READ_CYCLES of CLK, then the 400 bits
     // of the table in use at SDO, each sampled before a rising SCLK edge.
     // The SDI bits on those edges are random and must not reach the shift
     // register or the count. TABLE_OK must keep its value throughout, and the
@@ -490,7 +543,7 @@ module decoder_tb;
     // Cases
     image_t first, second, third, fourth, fifth, sixth;
     image_t earlier, later;
-    int     short_fields [2] = '{1, 20};
+    int     short_reloads [3] = '{1, 6, 120};
     int     long_bits [2] = '{6, 512};
 
     initial begin
@@ -502,7 +555,7 @@ module decoder_tb;
         fifth = shuffled_order();
         sixth = shuffled_order();
 
-        if (crc_of(natural_order()) !== NATURAL_CRC)
+        if (crc_of({PAD_BITS'(0), natural_order()}) !== NATURAL_CRC)
             fail("the bench's CRC of the natural order differs from the known answer");
 
         // Reset and natural order
@@ -563,10 +616,52 @@ module decoder_tb;
             send_frame(frame);
             load(fourth, 1'b0, 1'b0, "crc bit flipped");
             check_case("crc bit flipped");
-            send_frame({crc_of(fourth), with_swap(fourth, 3, 40)});
+            frame = frame_of(fourth);
+            frame[IMAGE_BITS-1:0] = with_swap(fourth, 3, 40);
+            send_frame(frame);
             load(fourth, 1'b0, 1'b0, "ranks swapped under the crc");
             check_case("ranks swapped under the crc");
         end
+
+        // Errors that a CRC-6 of the image lets through, after a good load
+        // Ranks 4 and 20 differ in one bit. Exchanged between units 10 and 31,
+        // they flip two bits 126 bits apart and keep a permutation, and the
+        // CRC-6 of the image does not change.
+        write_and_load(fifth, 1'b1, "good load before the exchange");
+        begin
+            image_t exchanged;
+            frame_t frame;
+            later = with_swap(sixth, 10, unit_of(sixth, 6'd4));
+            later = with_swap(later, 31, unit_of(later, 6'd20));
+            exchanged = with_swap(later, 10, 31);
+            if (rank_of(later, 10) !== 6'd4 || rank_of(later, 31) !== 6'd20
+                    || crc6_of(exchanged) !== crc6_of(later))
+                fail("exchange: not the case that the CRC-6 let through");
+            frame = frame_of(later);
+            frame[IMAGE_BITS-1:0] = exchanged;
+            send_frame(frame);
+            load(later, 1'b0, 1'b0, "ranks 4 and 20 exchanged 21 units apart");
+            check_case("ranks 4 and 20 exchanged 21 units apart");
+
+            // Two bits 63 apart, the sixth CRC bit and a rank bit, so the
+            // permutation check rejects this frame as well
+            frame = frame_of(later);
+            frame[FRAME_BITS-6] = ~frame[FRAME_BITS-6];
+            frame[FRAME_BITS-6-63] = ~frame[FRAME_BITS-6-63];
+            send_frame(frame);
+            load(later, 1'b0, 1'b0, "two bits 63 apart");
+            check_case("two bits 63 apart");
+        end
+
+        // A pad bit set, the CRC taken with it, first and last pad bit
+        send_frame(padded_frame(pad_t'(1) << (PAD_BITS - 1), third));
+        load(third, 1'b0, 1'b0, "first pad bit set");
+        check_case("first pad bit set");
+        send_frame(padded_frame(pad_t'(1), third));
+        load(third, 1'b0, 1'b0, "last pad bit set");
+        check_case("last pad bit set");
+        write_and_load(third, 1'b1, "the same table with clear pad bits");
+        check_case("the same table with clear pad bits");
 
         // Second load after a good one, valid then invalid
         write_and_load(fourth, 1'b1, "load after rejects");
@@ -681,22 +776,24 @@ module decoder_tb;
         check_case("reset at the copy");
 
         // Frame count, each case after a good load
-        // A reload short by 6 or 120 bits leaves in the shift register a
-        // whole frame with a matching CRC and a permutation, so only the count
-        // rejects it: TABLE_OK is low and the table before stays in use.
-        foreach (short_fields[i]) begin
+        // A reload short by 1, 6 or 120 bits leaves in the shift register a
+        // whole frame with a matching CRC, clear pad bits and a permutation,
+        // so only the count rejects it: TABLE_OK is low and the table before
+        // stays in use.
+        foreach (short_reloads[i]) begin
             string what;
-            bit    fits;
-            what = $sformatf("reload short by %0d bits", 6 * short_fields[i]);
-            do begin
-                later = shuffled_order();
-                table_for_short(later, short_fields[i], earlier, fits);
-            end while (!fits);
-            write_and_load(earlier, 1'b1, {"good load before ", what});
-            check_all_codes({"good load before ", what});
-            send_bits(frame_of(later), FRAME_BITS - 1 - 6 * short_fields[i], 0);
-            load(later, 1'b0, 1'b0, what);
-            check_case(what);
+            bit    found;
+            what = $sformatf("reload short by %0d bits", short_reloads[i]);
+            pair_for_short(short_reloads[i], earlier, later, found);
+            if (!found)
+                fail({what, ": no pair of tables found"});
+            else begin
+                write_and_load(earlier, 1'b1, {"good load before ", what});
+                check_all_codes({"good load before ", what});
+                send_bits(frame_of(later), FRAME_BITS - 1 - short_reloads[i], 0);
+                load(later, 1'b0, 1'b0, what);
+                check_case(what);
+            end
         end
 
         // Reloads long by 6 bits and by 512 bits, the whole frame last, so
@@ -711,22 +808,34 @@ module decoder_tb;
             check_case(what);
         end
 
-        // A frame cut by RST_N after its CRC
-        // The frame's CRC is 0, which is what reset leaves in the top six
-        // bits, so the 378 bits after the reset leave a whole frame that only
-        // the count rejects. The same frame sent whole after it loads.
-        do later = shuffled_order();
-        while (crc_of(later) != 6'd0);
-        write_and_load(third, 1'b1, "good load before a frame cut by reset");
-        send_bits(frame_of(later), FRAME_BITS - 1, IMAGE_BITS);
-        reset_pulse();
-        send_bits(frame_of(later), IMAGE_BITS - 1, 0);
-        load(later, 1'b0, 1'b0, "frame cut by reset");
-        check_case("frame cut by reset");
-        write_and_load(later, 1'b1, "whole frame after a frame cut by reset");
-        check_case("whole frame after a frame cut by reset");
+        // A frame cut by RST_N after its first CUT_BITS bits
+        // The frame's CRC begins with that many zeros, which is what reset
+        // leaves in the top of the shift register, so the bits after the
+        // reset leave a whole frame that only the count rejects. The same
+        // frame sent whole after it loads.
+        begin
+            localparam int CUT_BITS = 4;
+            bit found;
+            found = 1'b0;
+            for (int try_count = 0; try_count < SEARCH_TRIES && !found; try_count++) begin
+                later = shuffled_order();
+                found = frame_of(later) >> (FRAME_BITS - CUT_BITS) == 0;
+            end
+            if (!found)
+                fail("frame cut by reset: no table found");
+            else begin
+                write_and_load(third, 1'b1, "good load before a frame cut by reset");
+                send_bits(frame_of(later), FRAME_BITS - 1, FRAME_BITS - CUT_BITS);
+                reset_pulse();
+                send_bits(frame_of(later), FRAME_BITS - CUT_BITS - 1, 0);
+                load(later, 1'b0, 1'b0, "frame cut by reset");
+                check_case("frame cut by reset");
+                write_and_load(later, 1'b1, "whole frame after a frame cut by reset");
+                check_case("whole frame after a frame cut by reset");
+            end
+        end
 
-        // Byte-wide host: 48 bytes with 37 ns between bytes, CLK running
+        // Byte-wide host: 50 bytes with 37 ns between bytes, CLK running
         send_bytes(frame_of(fifth), 37);
         load(fifth, 1'b1, 1'b0, "byte-wide frame");
         check_case("byte-wide frame");

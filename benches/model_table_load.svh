@@ -1,10 +1,11 @@
 // Reset and table load of the model testbenches, included in the module body
 
-localparam int FRAME_BITS = 384;
+`include "tarseq_frame.svh"
+
 localparam int POLL_CYCLES = 13;
 localparam int SETTLE_CYCLES = 4;
 
-// The frame comes as one bit a line, in send order: its CRC, then the ranks
+// The frame comes as one bit a line, in send order
 logic  frame [FRAME_BITS];
 string bits_path;
 

@@ -8,13 +8,13 @@ mirrored INL.
 """
 
 import argparse
+import ast
+import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
-
-UNITS = 63
-RANK_BITS = 6
 
 
 class AfpsError(ValueError):
@@ -110,31 +110,96 @@ def search(errors):
     return Sequence(order=order, errors=errors, inl=np.array(inl))
 
 
-CRC_BITS = 6
-CRC_POLY = 0b000011   # x^6 + x + 1, the x^6 term implied
+def read_frame(path=None):
+    """Lengths and CRC of the serial frame, from the localparams of the RTL's frame file."""
+    path = Path(path) if path else FRAME_FILE
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise AfpsError(f"cannot read the frame file {path}: {error.strerror}") from None
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("//", 1)[0].strip()
+        if not line:
+            continue
+        match = re.fullmatch(r"localparam\s+int\s+(\w+)\s*=\s*([^;]+);", line)
+        if not match:
+            raise AfpsError(f"{path}:{number}: not a localparam line: {line!r}")
+        name, expression = match.groups()
+        try:
+            values[name] = _evaluate(expression, values)
+        except (SyntaxError, ValueError) as error:
+            raise AfpsError(f"{path}:{number}: cannot evaluate {expression!r}: {error}") from None
+
+    missing = [name for name in FRAME_NAMES if name not in values]
+    if missing:
+        raise AfpsError(f"{path}: no localparam {', '.join(missing)}")
+    return {name: values[name] for name in FRAME_NAMES}
 
 
-def crc6(bits):
-    """CRC-6 of a bit sequence fed MSB first: register from zero, no final XOR."""
-    crc = 0
+def _evaluate(expression, known):
+    # Sized or unsized SystemVerilog literals such as 'h1021 or 16'h1021
+    def literal(match):
+        base = {"h": 16, "d": 10, "b": 2, "o": 8}[match.group(2).lower()]
+        return str(int(match.group(3).replace("_", ""), base))
+
+    text = re.sub(r"(\d*)'([hdbo])([0-9a-fA-F_]+)", literal, expression.strip())
+
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) is int:
+            return node.value
+        if isinstance(node, ast.Name):
+            if node.id not in known:
+                raise ValueError(f"{node.id} is not defined above")
+            return known[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in (ast.Add, ast.Sub, ast.Mult):
+            left, right = value(node.left), value(node.right)
+            return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right}[type(node.op)]
+        raise ValueError("only integers, names, +, - and * are read")
+
+    return value(ast.parse(text, mode="eval").body)
+
+
+FRAME_FILE = Path(__file__).resolve().parents[1] / "rtl" / "tarseq_frame.svh"
+FRAME_NAMES = ("UNITS", "RANK_BITS", "CRC_BITS", "PAD_BITS", "CRC_POLY", "CRC_START",
+               "IMAGE_BITS", "CHECKED_BITS", "FRAME_BITS")
+FRAME = read_frame()
+
+UNITS = FRAME["UNITS"]
+RANK_BITS = FRAME["RANK_BITS"]
+CRC_BITS = FRAME["CRC_BITS"]
+PAD_BITS = FRAME["PAD_BITS"]
+FRAME_BITS = FRAME["FRAME_BITS"]
+
+
+def crc16(bits, start=None):
+    """CRC of a bit sequence fed MSB first, with the frame's polynomial and start, no final XOR."""
+    crc = FRAME["CRC_START"] if start is None else start
+    mask = 2 ** CRC_BITS - 1
     for bit in bits:
         if bit not in (0, 1):
             raise AfpsError(f"bit {bit!r} is not 0 or 1")
         feedback = (crc >> (CRC_BITS - 1)) ^ bit
-        crc = ((crc << 1) & (2 ** CRC_BITS - 1)) ^ (CRC_POLY if feedback else 0)
+        crc = ((crc << 1) & mask) ^ (FRAME["CRC_POLY"] if feedback else 0)
     return crc
 
 
 def serial_bits(ranks):
-    """Frame of 384 bits in send order: the CRC-6 of the image, then unit 62 down
-    to unit 0, each field MSB first."""
-    image = []
+    """The frame in send order: the CRC, the zero pad bits, then the ranks of unit 62
+    down to unit 0, each field MSB first. The CRC covers the pad bits and the ranks."""
+    if len(ranks) != UNITS:
+        raise AfpsError(f"{len(ranks)} ranks given, the frame holds {UNITS}")
+    checked = [0] * PAD_BITS
     for rank in reversed(ranks):
         if not 1 <= rank < 2 ** RANK_BITS:
             raise AfpsError(f"rank {rank} does not fit the serial image")
-        image.extend((rank >> bit) & 1 for bit in range(RANK_BITS - 1, -1, -1))
-    crc = crc6(image)
-    return [(crc >> bit) & 1 for bit in range(CRC_BITS - 1, -1, -1)] + image
+        checked.extend((rank >> bit) & 1 for bit in range(RANK_BITS - 1, -1, -1))
+    crc = crc16(checked)
+    bits = [(crc >> bit) & 1 for bit in range(CRC_BITS - 1, -1, -1)] + checked
+    if len(bits) != FRAME_BITS:
+        raise AfpsError(f"the frame came to {len(bits)} bits, the frame file gives {FRAME_BITS}")
+    return bits
 
 
 def read_currents(path, count=UNITS):
@@ -169,7 +234,7 @@ def main(argv=None):
 
     try:
         sequence = search(unit_errors(read_currents(args.currents, args.units)))
-        bits = serial_bits(sequence.ranks)
+        bits = serial_bits(sequence.ranks) if args.bits else None
     except AfpsError as error:
         print(f"tarseq-afps: {error}", file=sys.stderr)
         return 2

@@ -8,6 +8,7 @@ export PLATFORM = ihp-sg13g2
 
 # Sources
 export VERILOG_FILES = $(REPO_ROOT)/rtl/tarseq_decoder.sv
+export VERILOG_INCLUDE_DIRS = $(REPO_ROOT)/rtl
 export SDC_FILE = $(DECODER_DIR)/tarseq_decoder.sdc
 export SYNTH_HDL_FRONTEND = slang
 
