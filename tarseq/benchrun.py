@@ -55,6 +55,21 @@ def steering_instance(units=63):
     return wrap(f"xsteer {swp} {swn} swpl0 swpl1 swpl2 swpl3 swnl0 swnl1 swnl2 swnl3 iref outp outn avdd 0 tarseq_steering")
 
 
+def metered_steering(units=63):
+    """The steering core with a zero-volt meter vduU in each unit's drain, read as i(vduU).
+
+    The core's devices expand in the same order as in steering_instance(), so a sample
+    draws the same die in both."""
+    swp = " ".join(f"swp{unit}" for unit in range(units))
+    swn = " ".join(f"swn{unit}" for unit in range(units))
+    sources = " ".join(f"ds{unit}" for unit in range(units))
+    switches = " ".join(f"d{unit}" for unit in range(units))
+    instance = wrap(f"xsteer {swp} {swn} swpl0 swpl1 swpl2 swpl3 swnl0 swnl1 swnl2 swnl3 iref outp outn avdd 0 "
+                    f"{sources} {switches} tarseq_steering_metered")
+    meters = "\n".join(f"vdu{unit} d{unit} ds{unit} 0" for unit in range(units))
+    return f"{instance}\n{meters}"
+
+
 def vector_text(events, pins):
     """d_source lines from changes by time: each line holds every pin's state."""
     state, lines = {}, ["* time " + " ".join(pins)]

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tarseq import afps, benchrun, function_plan, gates, measure, model_blocks, rawfile
+from tarseq import afps, benchrun, gate_run, gates, measure, model_blocks, rawfile
 from tarseq.benchrun import BenchError
 
 ROOT = benchrun.ROOT
@@ -22,12 +22,6 @@ UNITS = gates.UNITS
 CELLS = gates.CELLS
 PERIOD = gates.PERIOD
 FIRST_EDGE = 5.0          # ns, first CLK rise
-
-# Whole-circuit gate run: every cell set off, then on and off
-GATE_PATTERN = (0, 0, 1, 0)
-GATE_TAKEN = (2, 3)       # edges whose on and off waveforms are kept
-GATE_TAIL = 7.0           # ns simulated after the last edge
-GATE_RELTOL = "1e-3"
 
 # Steps: (from, to) pairs, each code held REST periods
 STEPS = (("full scale", 0, 1023), ("carry 511", 511, 512), ("carry 15", 15, 16), ("mid-scale", 256, 768))
@@ -38,7 +32,7 @@ GLITCH_WINDOW = 8.0       # ns after the edge over which the glitch is integrate
 SAMPLES_PER_PERIOD = 16
 PILOT_CODES = 16
 LATENCY_PERIODS = 3       # the model's first code reaches the cells 16 ns into its record
-TONE_CHOICES = ((128, 7), (160, 7), (192, 11), (224, 11), (256, 13), (288, 13), (320, 17), (352, 17), (384, 19))
+TONE = (224, 11)          # codes and cycles of the record, 4.911 MHz
 ITERATION_BUDGET = 66000  # Newton iterations of the tone run, about 11 CPU-minutes here
 SAMPLE = 1                # mismatch seed of the bench's die
 MODEL_WARM_UP = 64        # codes the model testbench plays before its record
@@ -71,73 +65,7 @@ def sample_header(header, folder, seed=SAMPLE):
     return path
 
 
-# Whole-circuit gate run
-
-def gate_deck(header, netlist):
-    """The whole converter with T and B driven straight, every cell switching together.
-
-    The decoder's outputs change 0.2 ns after the falling CLK edge through 300 ohm, as
-    the co-simulated decoder's do, and the drivers retime them on the next rise."""
-    rises = [FIRST_EDGE + PERIOD * k for k in range(len(GATE_PATTERN))]
-    plan = function_plan.Plan(clk_rises=rises)
-    points = ["0 0"]
-    for rise, level in zip(rises, GATE_PATTERN):
-        change = rise - PERIOD / 2 + 0.2
-        value = "{dvdd}" if level else "0"
-        if change > 0:
-            points.append(f"{change:.3f}n {points[-1].split()[1]}")
-            points.append(f"{change + 0.1:.3f}n {value}")
-    data = benchrun.wrap(f"vdata data 0 pwl({' '.join(points)})")
-    inputs = [f"t{unit}" for unit in range(UNITS)] + [f"b{bit}" for bit in range(4)]
-    feeds = "\n".join(f"rd{name} data {name} 300" for name in inputs)
-    saves = " ".join(f"v(xcore.{positive}) v(xcore.{negative})"
-                     for positive, negative in (gates.port_names(cell) for cell in range(CELLS)))
-    stop = rises[-1] + GATE_TAIL
-    return f"""whole circuit, gate waveforms
-.include {header}
-.option reltol={GATE_RELTOL}
-.include {netlist}
-.include {ROOT}/spice/tarseq_core.spice
-{function_plan.clock_source(plan)}
-vavdd avdd 0 {{vdd}}
-vdvdd dvdd 0 {{dvdd}}
-iref avdd iref 64u
-.nodeset v(iref)=1.2
-{data}
-{feeds}
-{benchrun.wrap(f"xcore {' '.join(inputs)} clk iref outp outn avdd dvdd 0 tarseq_core")}
-
-.control
-set num_threads=1
-{benchrun.wrap("save time v(clk) v(outp) v(outn) " + saves)}
-tran 10p {stop:g}n 0 50p
-rusage all
-set filetype=binary
-write sweep.raw
-.endc
-.end
-"""
-
-
-def gate_drive(raw, dvdd):
-    """Every cell's on and off edges from the whole-circuit run."""
-    times = raw["time"] * 1e9
-    edges = model_blocks.rising_edges(times, raw["v(clk)"], dvdd)
-    if edges.size != len(GATE_PATTERN):
-        raise BenchError(f"the gate run shows {edges.size} CLK rises, expected {len(GATE_PATTERN)}")
-    on_edge, off_edge = (edges[k] for k in GATE_TAKEN)
-    on, off = [], []
-    for cell in range(CELLS):
-        positive, negative = gates.port_names(cell)
-        swp, swn = raw[f"v(xcore.{positive})"], raw[f"v(xcore.{negative})"]
-        on.append(gates.cut(times, swp, swn, on_edge))
-        off.append(gates.cut(times, swp, swn, off_edge))
-    drive = gates.GateDrive(on=on, off=off)
-    for cell in range(CELLS):
-        if drive.on[cell].end()[0] < drive.on[cell].end()[1] or drive.off[cell].end()[0] > drive.off[cell].end()[1]:
-            raise BenchError(f"cell {cell} did not switch in the gate run")
-    return drive
-
+# Gate figures
 
 def gate_figures(drive):
     """Switching instants, slopes and crossing levels over the cells."""
@@ -242,12 +170,16 @@ def step_figures(raw, edges, moves):
 
 # Tone
 
-def tone_choice(iterations_per_code):
-    """Longest record whose tone fits the iteration budget."""
-    fitting = [choice for choice in TONE_CHOICES if choice[0] * iterations_per_code <= ITERATION_BUDGET]
-    if not fitting:
-        raise BenchError(f"{iterations_per_code:.0f} iterations a code leave no tone inside the budget")
-    return fitting[-1]
+def check_budget(iterations_per_code, record=TONE[0]):
+    """Stop when the record, at the pilot's rate, would pass the iteration budget.
+
+    The record stays fixed, because a record that follows the simulator's iteration
+    count moves the residual figures with it."""
+    estimate = record * iterations_per_code
+    if estimate > ITERATION_BUDGET:
+        raise BenchError(f"the pilot's {iterations_per_code:.1f} iterations a code put the {record}-code tone at "
+                         f"{estimate:.0f} iterations, over the budget of {ITERATION_BUDGET}")
+    return estimate
 
 
 def tone_codes(record, cycles):
@@ -362,8 +294,7 @@ def main():
         vdd, dvdd = model_blocks.environment()
         header = sample_header(header, folder)
 
-        raw = benchrun.simulate(folder, "gates", gate_deck(header, netlist), minutes=40)
-        drive = gate_drive(raw, dvdd)
+        drive = gate_run.run(folder, header, netlist, dvdd)
         rows = gate_figures(drive)
         with open(folder / "gates.csv", "w") as handle:
             handle.write("cell,direction,crossing_ns,crossing_v,swp_slope_v_per_ns,swn_slope_v_per_ns\n")
@@ -380,10 +311,11 @@ def main():
         if gap > SAME_DIE_LSB:
             raise BenchError(f"the step run and the block runs differ by {gap:.4f} LSB: not the same die")
 
-        pilot = tone_codes(*TONE_CHOICES[-1])[:PILOT_CODES]
-        run_codes(folder, "pilot", header, netlist, drive, ranks, pilot)
+        record, cycles = TONE
+        run_codes(folder, "pilot", header, netlist, drive, ranks, tone_codes(record, cycles)[:PILOT_CODES])
         per_code = iterations(folder, "pilot") / PILOT_CODES
-        record, cycles = tone_choice(per_code)
+        print(f"pilot_iterations_per_code = {per_code:.1f}", flush=True)
+        check_budget(per_code, record)
         codes, samples = tone_samples(folder, header, netlist, drive, ranks, record, cycles)
         transistors = spectrum_figures(samples, codes, cycles, record)
         np.savetxt(folder / "tone_samples.csv", samples, fmt="%.9e")
@@ -422,7 +354,6 @@ def main():
         "tone_codes": record,
         "tone_cycles": cycles,
         "tone_mhz": f"{cycles * 100.0 / record:.4f}",
-        "pilot_iterations_per_code": f"{per_code:.1f}",
         "sfdr_dbc": f"{transistors['sfdr']:.2f}",
         "ideal_sfdr_dbc": f"{transistors['ideal_sfdr']:.2f}",
         "residual_spur_dbc": f"{transistors['residual_spur']:.2f}",
@@ -437,7 +368,10 @@ def main():
 
 # Short check of the residual rows
 
-SHORT_TONE = (64, 3)
+# One cycle in 20 codes (5 MHz) takes about 35 CPU-seconds on the schematics. At sample 1
+# it puts the clean residual at -70 dBc, unit 31 drained into OUTP at -44 dBc, and the
+# model with its units at the mean 11.6 dB below the transistors.
+SHORT_TONE = (20, 1)
 SPUR_ROW = "dynamics_residual_spur"
 MARGIN_ROW = "dynamics_model_residual"
 CHECK_CELLS = ("tarseq_bias", "tarseq_msb_sources", "tarseq_msb_switches", "tarseq_lsb_array", "tarseq_driver",

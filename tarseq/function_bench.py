@@ -1,10 +1,10 @@
-"""Function command bench: the whole converter in two transistor-level runs.
+"""Function command bench: the whole converter on transistors, and its full-scale settling.
 
-The function run loads a table through the serial port, plays the code sequence and
-gives the code errors and the power; its decoder is the synthesised netlist, which dumps
-its activity over the power window for OpenSTA. The settling run makes two full-scale
-steps with CLK stopped after each, at the project's tight tolerance, because the settling
-band is 0.4 mV on outputs near 2.9 V.
+The code run loads a table through the serial port, plays the code sequence and gives
+the code errors and the power; its decoder is the synthesised netlist, which dumps its
+activity over the power window for OpenSTA. Settling comes from the steering core and
+loads replaying every cell's gate waveforms from a short whole-circuit gate run, at the
+project's tight tolerance, because the settling band is 0.4 mV on outputs near 2.9 V.
 """
 
 import os
@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from tarseq import benchrun, function_plan, measure, rawfile
+from tarseq import benchrun, function_plan, gate_run, gates, measure, model_blocks, rawfile
 from tarseq.benchrun import BenchError
 
 ROOT = benchrun.ROOT
@@ -22,25 +22,31 @@ UNITS = function_plan.UNITS
 SETTLED_WINDOW = 20.0   # ns averaged at the end of each rest
 CELL_NODES = [f"v(xcore.swp{unit})" for unit in range(UNITS)] + [f"v(xcore.swpl{bit})" for bit in range(4)]
 
+# A settling step holds its code, so its gates come from edges after which the data stays
+# put: T and B changing 5.2 ns after an edge flip every master latch and kick the gates
+# harder than the CK fall alone. The CK fall still kicks the gates by about 2 mV and the
+# output by up to 0.4 LSB near 7 ns after the edge, so the waveforms run on to 9.5 ns and
+# keep 0.1 mV, where the dynamics bench stops at 6 ns and keeps 1 mV.
+SETTLING_GATES = gate_run.Setup(pattern=(0, 0, 1, 1, 0), taken=(2, 4), window=(-0.5, 9.5), tolerance=1e-4)
+
 
 class PowerError(RuntimeError):
     pass
 
 
-def deck(title, plan, vectors, header, netlist, cosim, saves, step, reltol=None, trtol=None):
-    # The code run reads levels 10 ns after each change and averaged power. On the two
-    # steps alone at tt, reltol 1e-3 gave the levels of 1e-4 within 0.03 LSB from 5.5 ns
-    # after the edge on, but an earlier settling time, so settling keeps 1e-4. The code run
-    # also sets trtol back to 7, which XSPICE devices force to 1: at tt it moved the power
-    # by 0.022 mW (1.4 % of its margin) and no other figure.
+def deck(plan, vectors, header, netlist, cosim, saves):
+    # The code run reads levels 10 ns after each change and averaged power, so it takes
+    # reltol 1e-3: on the two steps alone at tt that gave the levels of 1e-4 within
+    # 0.03 LSB from 5.5 ns after the edge on. It also sets trtol back to 7, which XSPICE
+    # devices force to 1: at tt that moved the power by 0.022 mW (1.4 % of its margin)
+    # and no other figure.
     units = " ".join(f"t{unit}" for unit in range(UNITS))
     bits = " ".join(f"b{bit}" for bit in range(4))
     inputs = "d_rst_n d_sclk d_sdi d_sload " + " ".join(f"d_code{bit}" for bit in range(10))
-    option = f".option reltol={reltol}\n" if reltol else ""
-    loose = f"set xtrtol={trtol}\n" if trtol else ""
-    return f"""{title}
+    return f"""whole circuit, code run
 .include {header}
-{option}.include {netlist}
+.option reltol=1e-3
+.include {netlist}
 .include {ROOT}/spice/tarseq_core.spice
 {cosim}
 {function_plan.clock_source(plan)}
@@ -50,18 +56,23 @@ iref avdd iref 64u
 .nodeset v(iref)=1.2
 
 * CLK keeps its real edges, since it drives the clock block too. The decoder's other
-* inputs reach only its flip-flops and come as digital vectors.
-aclk [clk] [d_clk] clock_bridge
-.model clock_bridge adc_bridge in_low={{dvdd/2}} in_high={{dvdd/2}} rise_delay=10p fall_delay=10p
-avectors [{inputs}] vectors
+* inputs reach only its flip-flops and come as digital vectors. In the table check
+* window CLK stands still and the decoder's clock comes from the vectors alone.
+aclk [clk] [d_clk_analog] clock_bridge
+.model clock_bridge adc_bridge in_low={{dvdd/2}} in_high={{dvdd/2}} rise_delay=5p fall_delay=5p
+aclock_or [d_clk_analog d_clk_window] d_clk clock_or
+.model clock_or d_or rise_delay=5p fall_delay=5p
+avectors [d_clk_window {inputs}] vectors
 .model vectors d_source input_file="{vectors}"
 {benchrun.wrap(f"xdec d_clk {inputs} {units} {bits} sdo table_ok tarseq_decoder_logic output_high={{dvdd}} output_resistance=300")}
 {benchrun.wrap(f"xcore {units} {bits} clk iref outp outn avdd dvdd 0 tarseq_core")}
 
 .control
 set num_threads=1
-{loose}{benchrun.wrap("save time v(outp) v(outn) i(vavdd) i(vdvdd) v(table_ok) " + " ".join(saves))}
-tran {step} {plan.stop:g}n 0 {step}
+set xtrtol=7
+{benchrun.wrap("save time v(outp) v(outn) i(vavdd) i(vdvdd) v(table_ok) " + " ".join(saves))}
+tran 1n {plan.stop:g}n 0 1n
+rusage all
 set filetype=binary
 write sweep.raw
 .endc
@@ -118,11 +129,24 @@ def settling(raw, plan):
     return settle, lsb, drift
 
 
-def run(folder, name, plan, header, netlist, cosim, saves, step, reltol=None, trtol=None):
-    vectors = f"{name}_vectors.txt"
-    (folder / vectors).write_text(function_plan.vectors(plan))
-    text = deck(f"whole circuit, {name} run", plan, vectors, header, netlist, cosim, saves, step, reltol, trtol)
-    return benchrun.simulate(folder, name, text, minutes=60)
+def code_run(folder, plan, header, netlist):
+    dump = f"+dump_from_ns{int(plan.power_window[0])}"
+    cosim = benchrun.decoder(folder, "tarseq_decoder_synth.vvp", [dump])
+    (folder / "codes_vectors.txt").write_text(function_plan.vectors(plan))
+    text = deck(plan, "codes_vectors.txt", header, netlist, cosim, CELL_NODES)
+    return benchrun.simulate(folder, "codes", text, minutes=60)
+
+
+def settling_run(folder, plan, header, netlist, dvdd):
+    """The steering core and loads stepping by full scale and resting, with the gates
+    that the whole circuit gives at this corner."""
+    drive = gate_run.run(folder, header, netlist, dvdd, SETTLING_GATES)
+    edges = [time for time, _ in plan.code_changes]
+    codes = [code for _, code in plan.code_changes]
+    states = gates.cell_states([codes[-1]] + codes, function_plan.ranks())
+    text = model_blocks.replay_deck("steering core, settling run", header, netlist, drive, states, edges,
+                                    plan.stop, "sweep")
+    return benchrun.simulate(folder, "settling", text, minutes=30)
 
 
 def main():
@@ -131,15 +155,11 @@ def main():
         vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
 
         plan = function_plan.build()
-        dump = f"+dump_from_ns{int(plan.power_window[0])}"
-        cosim = benchrun.decoder(folder, "tarseq_decoder_synth.vvp", [dump])
-        raw = run(folder, "codes", plan, header, netlist, cosim, CELL_NODES, "1n", reltol="1e-3", trtol=7)
-        errors, power, table_ok, misses = code_figures(raw, plan, vdd, dvdd)
+        errors, power, table_ok, misses = code_figures(code_run(folder, plan, header, netlist), plan, vdd, dvdd)
         decoder_w = decoder_power(folder / "decoder_activity.vcd")
 
         steps = function_plan.build_settling()
-        cosim = benchrun.decoder(folder, "tarseq_decoder.vvp")
-        settle, lsb, drift = settling(run(folder, "settling", steps, header, netlist, cosim, [], "0.1n"), steps)
+        settle, lsb, drift = settling(settling_run(folder, steps, header, netlist, dvdd), steps)
     except (KeyError, ValueError, OSError, subprocess.TimeoutExpired, BenchError, PowerError,
             rawfile.RawError, measure.MeasureError) as error:
         print(f"function: {error}", file=sys.stderr)

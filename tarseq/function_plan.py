@@ -1,8 +1,8 @@
-"""Stimulus and expectations of the two whole-circuit runs of the function bench.
+"""Stimulus and expectations of the function bench.
 
-The function run loads a table through the serial port and plays a code sequence at
-100 MS/s; its first cycles are full-scale steps for the power figure. The settling run
-makes two separate full-scale steps, each followed by a rest with CLK stopped.
+The code run loads a table through the serial port and plays a code sequence at 100 MS/s;
+its first cycles are full-scale steps for the power figure. The settling run makes two
+separate full-scale steps on the steering core, each followed by a rest with no edge.
 """
 
 from dataclasses import dataclass, field
@@ -13,7 +13,8 @@ from tarseq.benchrun import vector_text
 PERIOD = 10.0          # ns, 100 MHz
 EDGE = 0.1             # ns, 10-90 of every bench edge
 SCLK_PERIOD = 2.0      # ns, digital only
-REST = 100.0           # ns of stopped CLK after each settling step
+REST = 100.0           # ns without an edge after each settling step
+SETTLING_START = 5.0   # ns, first edge of the settling run
 LOAD_CYCLES = 13       # TABLE_OK is valid 13 cycles after SLOAD rises
 POWER_STEPS = 5        # full-scale steps at the start of the code sequence
 UNITS = 63
@@ -32,7 +33,8 @@ def unit_on(code, rank):
 
 @dataclass
 class Plan:
-    clk_rises: list = field(default_factory=list)       # ns
+    clk_rises: list = field(default_factory=list)       # ns, analog CLK
+    window_rises: list = field(default_factory=list)    # ns, the decoder's clock alone
     code_changes: list = field(default_factory=list)    # (ns, code)
     rst_release: float = 2.0
     sdi: list = field(default_factory=list)             # (ns, bit)
@@ -65,8 +67,12 @@ def build():
         time += SCLK_PERIOD
     plan.sload_rise = time + 5.0
     time = plan.sload_rise + 5.0
+
+    # Check window: the decoder's clock runs digitally with CLK held low. The code stays
+    # at 0 from reset, so the drivers have nothing to retime, and the stopped clock tree
+    # saves about a quarter of the run's time points.
     for _ in range(LOAD_CYCLES):
-        plan.clk_rises.append(time)
+        plan.window_rises.append(time)
         time += PERIOD
 
     # Codes, one a cycle: registered at rise n, out just after rise n+1, sampled at rise n+2
@@ -88,14 +94,13 @@ def build():
 
 
 def build_settling():
+    """Full-scale steps up and down from code 0, each edge given as (ns, code after it)."""
     plan = Plan()
-    time = _reset(plan, 3)
+    time = SETTLING_START
     for code in (1023, 0):
-        plan.code_changes.append((time - PERIOD / 2, code))
-        plan.clk_rises += [time, time + PERIOD]
-        edge = time + PERIOD
-        plan.steps.append((edge, edge + REST, "rising" if code else "falling"))
-        time = edge + REST
+        plan.code_changes.append((time, code))
+        plan.steps.append((time, time + REST, "rising" if code else "falling"))
+        time += REST
     plan.stop = time
     return plan
 
@@ -125,16 +130,19 @@ def clock_source(plan):
     return "\n".join(lines)
 
 
-VECTOR_PINS = ["rst_n", "sclk", "sdi", "sload"] + [f"code{bit}" for bit in range(10)]
+VECTOR_PINS = ["clk", "rst_n", "sclk", "sdi", "sload"] + [f"code{bit}" for bit in range(10)]
 
 
 def vectors(plan):
-    """d_source lines: time, then rst_n sclk sdi sload code0..code9."""
-    events = {0.0: {"rst_n": 0, "sclk": 0, "sdi": 0, "sload": 0, **{f"code{bit}": 0 for bit in range(10)}}}
+    """d_source lines: time, then the window clock, rst_n sclk sdi sload code0..code9."""
+    events = {0.0: {pin: 0 for pin in VECTOR_PINS}}
 
     def change(time, pin, bit):
         events.setdefault(round(time, 4), {})[pin] = bit
     change(plan.rst_release, "rst_n", 1)
+    for rise in plan.window_rises:
+        change(rise, "clk", 1)
+        change(rise + PERIOD / 2, "clk", 0)
     for time, bit in plan.sdi:
         change(time, "sdi", bit)
     for rise in plan.sclk_rises:

@@ -1,12 +1,12 @@
-"""Linearity command bench: static sweeps as DC points, AFPS, then the programmed order at the corner.
+"""Linearity command bench: the unit currents at the 27 C trim, AFPS, then the natural and
+programmed transfers at the corner, all as operating points of one deck.
 
-Each die is measured on itself at test, so the 27 C sweep keeps the corner's process
-and the sample's mismatch and changes only the temperature and supplies. The static
-deck sweeps the natural order at 27 C and again at the corner as DC points, as a tester
-measures static currents. The corner deck loads the table through the serial port and
-sweeps the programmed order in a transient. Both decks expand the same devices in the
-same order, and the rank-1 unit's current, read in both at the corner, shows that they
-drew the same die.
+Each die is measured on itself at test, so the trim keeps the corner's process and the
+sample's mismatch and changes only the temperature and supplies. One operating point
+reads every unit current at once through a meter in its drain, as a tester reads the
+units. The decoder takes the table through its serial port in Icarus, reads it back,
+and gives its T and B outputs at each code of the programmed sweep, which the deck then
+applies as DC points.
 """
 
 import os
@@ -15,180 +15,145 @@ import sys
 
 import numpy as np
 
-from tarseq import afps, benchrun, measure, rawfile
+from tarseq import afps, benchrun, measure, model_blocks, rawfile
 from tarseq.benchrun import BenchError
 
 ROOT = benchrun.ROOT
 UNITS = 63
-PERIOD = 200.0          # ns per code, quasi-static
-SCLK_PERIOD = 2.0       # ns, digital only
-LOAD_CYCLES = 14
-LOAD_PERIOD = 20.0      # ns
-AVERAGE = 5.0           # ns averaged at the end of each code
-DRIVER_OHM = 2000       # static output resistance of a driver
+LSB_BITS = 4
 TRIM = {"temp": 27, "vdd": 3.3}
 SENTINEL_TOLERANCE = 5e-5   # of the unit current; the same die repeats within 1e-5, another differs by about 1 %
+STATES_BUILD = ROOT / "build" / "model" / "decoder_states.vvp"
 
-SWEEP = [16 * step for step in range(64)] + list(range(1, 16))
-
-
-PINS = ["clk", "rst_n", "sclk", "sdi", "sload"] + [f"code{bit}" for bit in range(10)]
-
-
-class Stimulus:
-    """Digital vectors of the decoder's inputs, built phase by phase."""
-
-    def __init__(self):
-        self.time = 0.0
-        self.events = {0.0: {pin: 0 for pin in PINS}}
-        self.samples = []
-
-    def set(self, name, bit, at):
-        self.events.setdefault(round(at, 4), {})[name] = bit
-
-    def clock(self, cycles=1, period=PERIOD):
-        for _ in range(cycles):
-            self.set("clk", 1, self.time)
-            self.set("clk", 0, self.time + period / 2)
-            self.time += period
-
-    # Reset and load leave every cell off, so their cycles are short
-    def reset(self):
-        self.time = 5.0
-        self.clock(2, LOAD_PERIOD)
-        self.set("rst_n", 1, self.time - LOAD_PERIOD / 4)
-        self.clock(2, LOAD_PERIOD)
-
-    def code(self, value):
-        for bit in range(10):
-            self.set(f"code{bit}", value >> bit & 1, self.time - PERIOD / 4)
-
-    def sweep(self):
-        # Code registered at rise n, T on the falling edge, sampled just before rise n+1
-        for value in SWEEP:
-            self.code(value)
-            self.clock()
-            self.samples.append((value, self.time - AVERAGE - 1.0, self.time - 1.0))
-
-    def load(self, bits):
-        start = self.time + 5.0
-        for index, bit in enumerate(bits):
-            at = start + index * SCLK_PERIOD
-            self.set("sdi", bit, at)
-            self.set("sclk", 1, at + SCLK_PERIOD / 4)
-            self.set("sclk", 0, at + 3 * SCLK_PERIOD / 4)
-        self.time = start + len(bits) * SCLK_PERIOD + 10.0
-        self.set("sload", 1, self.time)
-        self.time += 10.0
-        self.clock(LOAD_CYCLES, LOAD_PERIOD)
-
-    def vectors(self):
-        return benchrun.vector_text(self.events, PINS)
+# Natural order up, then the programmed order down from full scale and the LSB codes,
+# so that each point switches one unit or a few LSB cells
+NATURAL = [16 * step for step in range(UNITS + 1)]
+PROGRAMMED = [16 * step for step in range(UNITS, -1, -1)] + list(range(1, 16))
 
 
-def _steering():
-    return "\n".join([
-        benchrun.steering_instance(UNITS),
-        "xloadp outp_l avdd 0 tarseq_load",
-        "xloadn outn_l avdd 0 tarseq_load",
-        "vmp outp_l outp 0",
-        "vmn outn_l outn 0",
-    ])
+def natural_states(code):
+    """Cells on at a code in the natural order: unit u from code 16 (u + 1), LSB cell b on bit b."""
+    return [code >> 4 > unit for unit in range(UNITS)] + [bool(code >> bit & 1) for bit in range(LSB_BITS)]
 
 
-def static_deck(header, netlist, temp, vdd):
-    # SWP follows a sweep source at the driver's static levels, SWN is its complement
-    gates = []
-    for unit in range(UNITS):
-        gates.append(f"bgp{unit} swp{unit} 0 v = v(avdd) * (v(msb) > {unit + 0.5} ? 1 : 0)")
-        gates.append(f"bgn{unit} swn{unit} 0 v = v(avdd) - v(swp{unit})")
-    for bit in range(4):
-        low, high = 2 ** bit, 2 ** (bit + 1)
-        gates.append(f"bgpl{bit} swpl{bit} 0 v = v(avdd) * (floor(v(lsb) / {low} + 1e-6) - 2 * floor(v(lsb) / {high} + 1e-6))")
-        gates.append(f"bgnl{bit} swnl{bit} 0 v = v(avdd) - v(swpl{bit})")
+def decoder_states(folder, ranks, codes, minutes=5):
+    """The decoder's cell states at each code after the table is loaded and read back, from Icarus."""
+    if not STATES_BUILD.exists():
+        raise BenchError(f"{STATES_BUILD} is missing (make all)")
+    (folder / "serial_bits.txt").write_text("".join(f"{bit}\n" for bit in afps.serial_bits(ranks)))
+    (folder / "codes.txt").write_text("".join(f"{code}\n" for code in codes))
+    log = folder / "decoder_states.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["vvp", "-n", str(STATES_BUILD), "+serial_bits=serial_bits.txt", "+codes=codes.txt"],
+                                cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=60 * minutes).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or "FATAL" in text or "error" in text.lower() or "read_back" not in text:
+        raise BenchError(f"decoder states: the decoder run failed, see {log}")
+    return parse_states(text, codes)
+
+
+def parse_states(text, codes):
+    """Cell states by code from the lines 'state CODE T B TABLE_OK' (T and B MSB first)."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "state":
+            continue
+        if len(words) != 5 or len(words[2]) != UNITS or len(words[3]) != LSB_BITS or words[4] != "1" \
+                or not set(words[2] + words[3]) <= {"0", "1"}:
+            raise BenchError(f"decoder states: unparsed or unloaded line: {line}")
+        units = [bit == "1" for bit in reversed(words[2])]
+        bits = [bit == "1" for bit in reversed(words[3])]
+        found.append((int(words[1]), units + bits))
+    if [code for code, _ in found] != list(codes):
+        raise BenchError("decoder states: the decoder did not give every code once, in order")
+    return np.array([states for _, states in found], dtype=bool)
+
+
+def point_sources(states, held):
+    """Gate sources of every cell and the output holds, set by the sweep index v(index)."""
+    lines = []
+    for cell in range(UNITS + LSB_BITS):
+        positive, negative = (f"swp{cell}", f"swn{cell}") if cell < UNITS else (f"swpl{cell - UNITS}", f"swnl{cell - UNITS}")
+        lines.append(benchrun.wrap(f"bg{positive} {positive} 0 v = ({model_blocks.index_condition(states[:, cell])}) "
+                                   f"? v(avdd) : 0"))
+        lines.append(f"bg{negative} {negative} 0 v = v(avdd) - v({positive})")
+    hold = model_blocks.index_condition(held)
+    for output in ("outp", "outn"):
+        lines.append(benchrun.wrap(f"bh{output} {output} hold i = v({output}, hold) * (({hold}) ? "
+                                   f"{model_blocks.HELD_S:g} : {model_blocks.OPEN_S:g})"))
+    return "\n".join(lines)
+
+
+def deck(title, header, netlist, states, held, control):
+    """The metered steering core on its loads, every cell's gates and the holds set by v(index)."""
     # The 1 Tohm shunts give PSP's internal nodes a DC path. Without them some points
     # fell back to gmin stepping and the levels moved by up to 100 nA between runs.
-    return f"""linearity static sweeps
+    return f"""{title}
 .include {header}
-.option rshunt=1e12
+.option rshunt=1e12 reltol={model_blocks.RELTOL:g}
 .include {netlist}
 .include {ROOT}/spice/tarseq_core.spice
 vavdd avdd 0 {{vdd}}
 iref avdd iref 64u
 .nodeset v(iref)=1.2
-vmsb msb 0 0
-vlsb lsb 0 0
-{chr(10).join(gates)}
-{_steering()}
+vindex index 0 {len(states) - 1}
+vhold hold 0 {{vdd - {model_blocks.HOLD_DROP}}}
+{point_sources(states, held)}
+{benchrun.metered_steering(UNITS)}
+xloadp outp_l avdd 0 tarseq_load
+xloadn outn_l avdd 0 tarseq_load
+vmp outp_l outp 0
+vmn outn_l outn 0
 .control
 set num_threads=1
 set filetype=binary
+{control}
+rusage all
+.endc
+.end
+"""
 
-* trim measurement at 27 C and nominal supplies
+
+def unit_control(temp, vdd):
+    """Every unit current with all units on OUTP, at the 27 C trim and then at the corner."""
+    meters = benchrun.wrap("write {plot}.raw " + " ".join(f"i(vdu{unit})" for unit in range(UNITS)))
+    return f"""* trim measurement at 27 C and nominal supplies
 option temp={TRIM['temp']}
 alter vavdd dc={TRIM['vdd']}
-dc vmsb 0 63 1
-write trim.raw i(vmp) i(vmn)
+op
+{meters.format(plot="trim")}
 
-* natural order at the corner
+* the same at the corner
 option temp={temp}
 alter vavdd dc={vdd}
-dc vmsb 0 63 1
-write natural_msb.raw i(vmp) i(vmn)
-dc vlsb 0 15 1
-write natural_lsb.raw i(vmp) i(vmn)
-.endc
-.end
-"""
+op
+{meters.format(plot="units")}"""
 
 
-def corner_deck(stimulus, vectors, header, netlist, cosim):
-    # Each code is held and only its settled end is read, where reltol 1e-3
-    # gave the levels of 1e-4 within 1e-4 LSB at tt in 35 % less time.
-    gates = []
-    for name, count in (("", UNITS), ("l", 4)):
-        for index in range(count):
-            gates.append(f"bgn{name}{index} swn{name}{index}_s 0 v = {{vdd}} - v(swp{name}{index})")
-            gates.append(f"rgn{name}{index} swn{name}{index}_s swn{name}{index} {DRIVER_OHM}")
-    high = " ".join(f"swp{unit}" for unit in range(UNITS)) + " " + " ".join(f"swpl{bit}" for bit in range(4))
-    return f"""linearity corner sweep
-.include {header}
-.option reltol=1e-3
-.include {netlist}
-.include {ROOT}/spice/tarseq_core.spice
-{cosim}
-vavdd avdd 0 {{vdd}}
-iref avdd iref 64u
-.nodeset v(iref)=1.2
-avectors [{' '.join(f'd_{pin}' for pin in PINS)}] vectors
-.model vectors d_source input_file="{vectors}"
-xdec {' '.join(f'd_{pin}' for pin in PINS)} {high} sdo table_ok tarseq_decoder_logic output_high={{vdd}} output_resistance={DRIVER_OHM} output_edge=5n output_unknown=0
-{chr(10).join(gates)}
-{_steering()}
-.control
-set num_threads=1
-save time i(vmp) i(vmn) v(table_ok)
-tran 1n {stimulus.time:.1f}n 0 10n
-set filetype=binary
-write sweep.raw
-.endc
-.end
-"""
+def sweep_control(points):
+    return f"dc vindex 0 {points - 1} 1\nwrite sweep.raw i(vmp) i(vmn)"
 
 
-def run(folder, stimulus, header, netlist, cosim):
-    (folder / "corner_vectors.txt").write_text(stimulus.vectors())
-    text = corner_deck(stimulus, "corner_vectors.txt", header, netlist, cosim)
-    return benchrun.simulate(folder, "corner", text, minutes=30)
+def held_then_free(states):
+    """Every state twice, first with the outputs held and then on their loads.
+
+    With the outputs free, a cell's gates swinging by the whole supply also swing the
+    outputs by volts in Newton's first steps, and several points a sweep fell back to
+    gmin stepping. Held, the switch converges in a few steps, and the release after it
+    is a smooth change."""
+    return np.repeat(states, 2, axis=0), np.tile([True, False], len(states))
+
+
+def unit_currents(raw):
+    currents = np.array([raw[f"i(vdu{unit})"] for unit in range(UNITS)], dtype=float)
+    if currents.shape != (UNITS, 1) or not np.all(currents > 0):
+        raise BenchError("the unit currents were not all read")
+    return currents[:, 0]
 
 
 def output(raw):
     return raw["i(vmp)"] - raw["i(vmn)"]
-
-
-def levels(raw, samples):
-    times = raw["time"] * 1e9
-    return {code: rawfile.mean_over(times, output(raw), start, stop) for code, start, stop in samples}
 
 
 def transfer(found):
@@ -238,36 +203,50 @@ def main():
     try:
         folder, header, netlist = benchrun.context()
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-        cosim = benchrun.decoder(folder, "tarseq_decoder.vvp")
 
-        static = benchrun.simulate(folder, "static", static_deck(header, netlist, temp, vdd), minutes=30,
-                                   plots=("trim", "natural_msb", "natural_lsb"))
-        trim = output(static["trim"])
-        natural = output(static["natural_msb"])
-        if trim.size != UNITS + 1 or natural.size != UNITS + 1 or static["natural_lsb"]["i(vmp)"].size != 16:
-            raise BenchError("static sweeps are incomplete")
-        sequence = afps.search(afps.unit_errors(np.diff(trim)))
+        # The trim run gives the AFPS order, which the programmed states need, so the
+        # unit currents and the sweeps are two runs of one deck.
+        natural = np.array([natural_states(code) for code in NATURAL])
+        free = np.zeros(len(natural), dtype=bool)
+        found = benchrun.simulate(folder, "units", deck("linearity unit currents", header, netlist, natural, free,
+                                                        unit_control(temp, vdd)), minutes=10, plots=("trim", "units"))
+        trim, corner_units = unit_currents(found["trim"]), unit_currents(found["units"])
+        sequence = afps.search(afps.unit_errors(trim))
         (folder / "ranks.txt").write_text("".join(f"{rank}\n" for rank in sequence.ranks))
-        inl_natural, dnl_natural = measure.inl_dnl(measure.segmented_transfer(natural, output(static["natural_lsb"])))
 
-        corner = Stimulus()
-        corner.reset()
-        corner.load(afps.serial_bits(sequence.ranks))
-        corner.sweep()
-        raw = run(folder, corner, header, netlist, cosim)
-        found = levels(raw, corner.samples)
+        programmed = decoder_states(folder, sequence.ranks, PROGRAMMED)
+        states = np.concatenate([natural, programmed])
+        points, held = held_then_free(states)
+        raw = benchrun.simulate(folder, "sweep", deck("linearity sweeps", header, netlist, points, held,
+                                                      sweep_control(len(points))), minutes=20)
+        levels = output(raw)
+        if levels.size != len(points):
+            raise BenchError("the sweep is incomplete")
+        levels = levels[~held]
+        natural_levels = levels[:len(NATURAL)]
+        found = dict(zip(PROGRAMMED, levels[len(NATURAL):]))
+
+        # Below code 16 no unit is on, so the programmed LSB steps are the natural ones.
+        # They are taken on the natural sweep's code 0, which the sweep reached by
+        # another path (within 1e-5 LSB).
+        if any(list(states[len(NATURAL) + PROGRAMMED.index(code)]) != natural_states(code) for code in range(16)):
+            raise BenchError("the decoder turns a unit on below code 16")
+        natural_lsb = [found[code] - found[0] + natural_levels[0] for code in range(16)]
+        inl_natural, dnl_natural = measure.inl_dnl(measure.segmented_transfer(natural_levels, natural_lsb))
         inl, dnl = measure.inl_dnl(transfer(found))
-        parts = dnl_parts(dnl, np.diff(trim), np.diff(natural), sequence.order)
+        parts = dnl_parts(dnl, trim, np.diff(natural_levels), sequence.order)
         write_curves(folder / "curves.csv", inl_natural, dnl_natural, inl, dnl)
-        table_ok = rawfile.sample(raw["time"] * 1e9, raw["v(table_ok)"], [corner.samples[-1][2]])[0]
 
-        # The rank-1 unit alone is on at code 16, in both decks
+        # The rank-1 unit alone is on at code 16: its step in the sweeps and twice its
+        # metered current at the corner, since the differential output moves by both sides
         first = sequence.order[0]
-        sentinel_static = natural[first + 1] - natural[first]
+        sentinel_static = natural_levels[first + 1] - natural_levels[first]
         sentinel_corner = found[16] - found[0]
-        if abs(sentinel_corner / sentinel_static - 1) > SENTINEL_TOLERANCE:
-            raise BenchError(f"the decks drew different dies: unit {first} carries {sentinel_static * 1e6:.4f} uA "
-                             f"in the static deck and {sentinel_corner * 1e6:.4f} uA in the corner deck")
+        sentinel_metered = 2 * corner_units[first]
+        for name, value in (("the natural sweep", sentinel_static), ("the metered unit run", sentinel_metered)):
+            if abs(sentinel_corner / value - 1) > SENTINEL_TOLERANCE:
+                raise BenchError(f"unit {first} carries {value * 1e6:.4f} uA in {name} and "
+                                 f"{sentinel_corner * 1e6:.4f} uA in the programmed sweep")
     except (KeyError, ValueError, BenchError, afps.AfpsError, measure.MeasureError, rawfile.RawError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"linearity: {error}", file=sys.stderr)
@@ -281,7 +260,8 @@ def main():
         "trim_predicted_msb_inl_lsb": f"{sequence.inl_max:.4f}",
         "sentinel_static_ua": f"{sentinel_static * 1e6:.5f}",
         "sentinel_corner_ua": f"{sentinel_corner * 1e6:.5f}",
-        "table_ok_v": f"{table_ok:.3f}",
+        "sentinel_metered_ua": f"{sentinel_metered * 1e6:.5f}",
+        "table_ok": 1,
         **{name: f"{value:.4f}" if isinstance(value, float) else value for name, value in parts.items()},
     })
     return 0

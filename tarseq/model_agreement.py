@@ -1,8 +1,9 @@
 """Model agreement command bench: the model's static INL against the transistors', code by code.
 
-The model's parameters come from the held block runs, the table from the 27 C natural
-sweep on the same sample, and the transistors' levels from a deck of their own at the
-corner, at the MSB codes and inside every segment. Both decks print the sentinel.
+The model's parameters come from the held block runs, the table from the unit currents
+at the 27 C trim on the same sample, and the transistors' levels from a deck of their
+own at the corner, at the MSB codes and inside every segment. Both decks measure the
+sentinel.
 """
 
 import subprocess
@@ -27,21 +28,20 @@ def model_levels(folder, parameters, ranks):
     return levels[:, 0] - levels[:, 1]
 
 
-def agreement(folder, header, netlist, vdd):
+def agreement(folder, header, netlist, vdd, codes=None):
     """Block runs, the transistors' programmed levels and the model's, on one die.
 
-    Returns the figures that the bench prints, as numbers."""
+    The transistors' levels are taken at the given codes, by default the MSB codes and
+    the codes inside every segment. Returns the figures that the bench prints, as numbers."""
     parameters, sequence, sentinel_blocks = model_blocks.block_runs(folder, header, netlist, vdd)
     (folder / "ranks.txt").write_text("".join(f"{rank}\n" for rank in sequence.ranks))
 
-    transistors = benchrun.simulate(folder, "transfer", model_blocks.transfer_deck(header, netlist, sequence.ranks),
-                                    minutes=20, plots=model_blocks.TRANSFER_PLOTS)
+    order = model_blocks.transfer_order(model_blocks.inside_codes() if codes is None else codes)
+    deck = model_blocks.transfer_deck(header, netlist, sequence.ranks, order)
+    transistors = benchrun.simulate(folder, "transfer", deck, minutes=20, plots=model_blocks.TRANSFER_PLOTS)
     sentinel_transfer = model_blocks.sentinel(transistors)
     model_blocks.check_sentinels(sentinel_blocks, sentinel_transfer)
-    codes = np.array(model_blocks.inside_codes())
-    levels = transistors["codes"]["i(vlp)"] - transistors["codes"]["i(vln)"]
-    if levels.size != codes.size:
-        raise BenchError("the transistor sweep is incomplete")
+    codes, levels = model_blocks.transfer_levels(transistors, order)
     transistor_inl = measure.inl_at(codes, levels)
 
     model = model_levels(folder, parameters, sequence.ranks)

@@ -1,9 +1,9 @@
 """Block runs that give the real-number model its parameters, and the decks they share.
 
 Every static deck here expands the steering core and then both loads, in that order,
-and differs from the others only in its drive. The kit draws each device's mismatch in
-instance order, so two decks of one sample are then the same die, which the sentinel
-currents show.
+and differs from the others only in its drive and in the zero-volt meters of the block
+deck's core. The kit draws each device's mismatch in instance order, so two decks of one
+sample are then the same die, which the sentinel currents show.
 """
 
 import os
@@ -24,6 +24,9 @@ SLOPE_STEP = 0.2         # V each side of the hold level
 TRIM = {"temp": 27, "vdd": 3.3}
 SENTINEL_TOLERANCE = 1e-6
 INSIDE = (0, 7, 15)      # LSB codes measured inside every MSB segment
+RELTOL = 1e-6            # of the static decks, tighter than the header's
+HELD_S = 1e3             # S of a held output
+OPEN_S = 1e-12           # S of a free one
 
 # Dynamic block runs
 PERIOD = gates.PERIOD    # ns
@@ -96,34 +99,74 @@ class Parameters:
         return "\n".join(lines) + "\n"
 
 
-def _gates(ranks):
-    """Gate sources at the driver's static levels.
+def cells_on(*cells):
+    on = np.zeros(CELLS, dtype=bool)
+    on[list(cells)] = True
+    return on
 
-    Unit u is on when the MSB code reaches its rank, and cell i alone when v(single) is i,
-    so one sweep of v(single) turns each cell on by itself."""
+
+@dataclass
+class Point:
+    """One point of a static sweep: the cells on, and the outputs held or on their loads."""
+    on: np.ndarray
+    held: bool = True
+    shift: tuple = (0.0, 0.0)    # V added to the hold level of OUTP and OUTN
+
+
+def index_runs(flags):
+    """First and last sweep index of every run of set flags."""
+    on = np.flatnonzero(np.asarray(flags, dtype=bool))
+    if not on.size:
+        return []
+    runs = np.split(on, np.flatnonzero(np.diff(on) > 1) + 1)
+    return [(int(run[0]), int(run[-1])) for run in runs]
+
+
+def index_condition(flags):
+    """A condition on v(index) that holds at the sweep indices where flags is set."""
+    terms = [f"(v(index) > {first - 0.5} && v(index) < {last + 0.5})" for first, last in index_runs(flags)]
+    return " || ".join(terms) if terms else "0"
+
+
+def index_levels(values):
+    """An expression in v(index) that takes values[k] at index k."""
+    values = [float(value) for value in values]
+    if len(set(values)) == 1:
+        return f"{values[0]:g}"
+    return "pwl(v(index), " + ", ".join(f"{index}, {value:g}" for index, value in enumerate(values)) + ")"
+
+
+def point_sources(points):
+    """Gate, hold and hold-level sources that set every point at its sweep index."""
+    states = np.array([point.on for point in points], dtype=bool)
+    held = [point.held for point in points]
+    shifts = np.array([point.shift for point in points], dtype=float)
     lines = []
-    for unit, rank in enumerate(ranks):
-        lines.append(f"bgp{unit} swp{unit} 0 v = (v(msb) > {rank - 0.5} || abs(v(single) - {unit}) < 0.5) ? v(avdd) : 0")
-        lines.append(f"bgn{unit} swn{unit} 0 v = v(avdd) - v(swp{unit})")
-    for bit in range(LSB_BITS):
-        low, high = 2 ** bit, 2 ** (bit + 1)
-        on = f"floor(v(lsb) / {low} + 1e-6) - 2 * floor(v(lsb) / {high} + 1e-6) > 0.5"
-        lines.append(f"bgpl{bit} swpl{bit} 0 v = ({on} || abs(v(single) - {UNITS + bit}) < 0.5) ? v(avdd) : 0")
-        lines.append(f"bgnl{bit} swnl{bit} 0 v = v(avdd) - v(swpl{bit})")
+    for cell in range(CELLS):
+        name = f"{cell}" if cell < UNITS else f"l{cell - UNITS}"
+        positive, negative = f"swp{name}", f"swn{name}"
+        lines.append(benchrun.wrap(f"bg{positive} {positive} 0 v = ({index_condition(states[:, cell])}) ? v(avdd) : 0"))
+        lines.append(f"bg{negative} {negative} 0 v = v(avdd) - v({positive})")
+    hold = index_condition(held)
+    for side, output in enumerate("pn"):
+        lines.append(benchrun.wrap(f"bh{output} out{output}_j hold{output} i = v(out{output}_j, hold{output}) * "
+                                   f"(({hold}) ? {HELD_S:g} : {OPEN_S:g})"))
+        lines.append(f"vh{output} level{output} 0 {{hold_v}}")
+        lines.append(benchrun.wrap(f"bs{output} hold{output} level{output} v = {index_levels(shifts[:, side])}"))
     return "\n".join(lines)
 
 
-def static_deck(title, header, netlist, ranks, code, control):
-    """The steering core and both loads, driven from a code source.
+def static_deck(title, header, netlist, points, steering, control):
+    """The steering core and both loads, each point of a sweep set by v(index).
 
-    code is the expression of node code in v(index). Each output reaches its load
-    through a current meter and can be held at hold_v through rhp and rhn, which the
-    control lines set to 1 mohm or 1 Tohm."""
-    steering = benchrun.steering_instance(UNITS)
-    # The 1 Tohm shunts give PSP's internal nodes a DC path, as in the linearity bench
+    Each output reaches its load through a current meter, and a conductance that the
+    point turns on holds it at hold_v plus the point's shift."""
+    # The 1 Tohm shunts give PSP's internal nodes a DC path, as in the linearity bench.
+    # Each point starts Newton near its answer, and at the header's reltol of 1e-4 a
+    # weakly tied node then lagged from point to point by up to 6e-5 LSB on the levels.
     return f"""{title}
 .include {header}
-.option rshunt=1e12
+.option rshunt=1e12 reltol={RELTOL:g}
 .include {netlist}
 .include {ROOT}/spice/tarseq_core.spice
 .param hold_v={{vdd - {HOLD_DROP}}}
@@ -131,15 +174,11 @@ vavdd avdd 0 {{vdd}}
 iref avdd iref 64u
 .nodeset v(iref)=1.2
 
-* drive
+* drive and holds by sweep index
 vindex index 0 0
-vsingle single 0 -1
-bcode code 0 v = {code}
-bmsb msb 0 v = floor((v(code) + 0.5) / 16)
-blsb lsb 0 v = v(code) - 16 * v(msb)
-{_gates(ranks)}
+{point_sources(points)}
 
-* core, loads, meters and holds
+* core, loads and meters
 {steering}
 xloadp loadp avdd 0 tarseq_load
 xloadn loadn avdd 0 tarseq_load
@@ -147,71 +186,77 @@ vcp outp_j outp 0
 vcn outn_j outn 0
 vlp loadp outp_j 0
 vln loadn outn_j 0
-rhp outp_j holdp 1m
-rhn outn_j holdn 1m
-vhp holdp 0 {{hold_v}}
-vhn holdn 0 {{hold_v}}
 
 .control
 set num_threads=1
 set filetype=binary
 {control}
+rusage all
 .endc
 .end
 """
 
 
-HELD = "alter rhp = 1m\nalter rhn = 1m"
-FREE = "alter rhp = 1e12\nalter rhn = 1e12"
-SENTINEL_CONTROL = f"""* sentinel: unit 0 and the 8 uA cell alone, outputs held
-{HELD}
-dc vsingle -1 0 1
-write sentinel_unit.raw i(vcp)
-dc vsingle {UNITS + 3} {UNITS + 3} 1
-write sentinel_lsb.raw i(vcp)"""
+# Unit 0 and the 8 uA cell alone against every cell off, outputs held. Both decks of a
+# sample start with these points, so that they reach them along the same path.
+SENTINEL_POINTS = [Point(cells_on()), Point(cells_on(0)), Point(cells_on(UNITS + 3))]
 
 
-def block_control(vdd, trim=True):
-    """Cell currents and output slopes at the corner with the outputs held, then the
-    natural order on the loads at the 27 C trim conditions."""
-    held = f"""{SENTINEL_CONTROL}
+def block_points():
+    """Held points at the corner: the sentinels, each LSB cell alone, each output's slope
+    with every cell off, and every unit on OUTP for the unit meters."""
+    points = SENTINEL_POINTS + [Point(cells_on(UNITS + bit)) for bit in (2, 1, 0)]
+    for side in range(2):
+        for step in (-SLOPE_STEP, 0.0, SLOPE_STEP):
+            shift = [0.0, 0.0]
+            shift[side] = step
+            points.append(Point(cells_on(), shift=tuple(shift)))
+    return points + [Point(cells_on(*range(UNITS)))]
 
-* each cell alone, outputs held
-dc vsingle -1 {CELLS - 1} 1
-write cells.raw i(vcp) i(vcn) i(vlp) i(vln) v(outp_j) v(outn_j)
 
-* output slopes with every cell off
-dc vhp {vdd - HOLD_DROP - SLOPE_STEP} {vdd - HOLD_DROP + SLOPE_STEP} {SLOPE_STEP}
-write slope_p.raw i(vcp) v(outp_j)
-dc vhn {vdd - HOLD_DROP - SLOPE_STEP} {vdd - HOLD_DROP + SLOPE_STEP} {SLOPE_STEP}
-write slope_n.raw i(vcn) v(outn_j)"""
+LSB_ALONE = (5, 4, 3, 2)          # block point of LSB cell 0 to 3 alone
+SLOPES = {"p": (6, 0, 8), "n": (9, 0, 11)}
+UNITS_ON = 12
+TRIM_POINT = Point(cells_on(*range(UNITS)), held=False)   # every unit on OUTP, on the loads
+
+
+def meter_vectors():
+    return " ".join(f"i(vdu{unit})" for unit in range(UNITS))
+
+
+def block_control(points, trim=True):
+    """The held points at the corner, then the 27 C trim measurement as one operating point."""
+    held = f"""dc vindex 0 {len(points) - 1} 1
+{benchrun.wrap("write units.raw " + meter_vectors())}
+write held.raw i(vcp) i(vcn) i(vlp) i(vln) v(outp_j) v(outn_j)"""
     if not trim:
         return held
     return f"""{held}
 
-* trim measurement: natural order on the loads at 27 C and nominal supply
-{FREE}
+* trim measurement: every unit on OUTP, on the loads at 27 C and nominal supply
 option temp={TRIM['temp']}
 alter vavdd dc={TRIM['vdd']}
-dc vindex 0 {UNITS} 1
-write trim.raw i(vlp) i(vln)"""
+alter vindex dc={len(points)}
+op
+{benchrun.wrap("write trim.raw " + meter_vectors())}"""
 
 
 def block_deck(header, netlist, vdd, trim=True):
-    return static_deck("model block runs", header, netlist, [unit + 1 for unit in range(UNITS)],
-                       "16 * v(index)", block_control(vdd, trim))
+    points = block_points()
+    return static_deck("model block runs", header, netlist, points + [TRIM_POINT],
+                       benchrun.metered_steering(UNITS), block_control(points, trim))
 
 
-HELD_PLOTS = ("sentinel_unit", "sentinel_lsb", "cells", "slope_p", "slope_n")
+HELD_PLOTS = ("held", "units")
 BLOCK_PLOTS = HELD_PLOTS + ("trim",)
 
 
-def sentinel(found):
-    """Unit 0's and the 8 uA cell's currents with the outputs held."""
-    unit, lsb = found["sentinel_unit"]["i(vcp)"], found["sentinel_lsb"]["i(vcp)"]
-    if unit.size != 2 or lsb.size != 1:
-        raise BenchError("sentinel sweeps are incomplete")
-    return float(unit[1] - unit[0]), float(lsb[0] - unit[0])
+def sentinel(raw):
+    """Unit 0's and the 8 uA cell's currents with the outputs held, from the first points of a sweep."""
+    into_p = raw["i(vcp)"]
+    if into_p.size < len(SENTINEL_POINTS):
+        raise BenchError("the sentinel points are incomplete")
+    return float(into_p[1] - into_p[0]), float(into_p[2] - into_p[0])
 
 
 def check_sentinels(first, second):
@@ -221,66 +266,107 @@ def check_sentinels(first, second):
                              f"and {b * 1e6:.6f} uA")
 
 
-def _slope(raw, current, voltage):
-    values, volts = raw[current], raw[voltage]
-    if values.size != 3:
-        raise BenchError("output slope sweep is incomplete")
+def _slope(raw, current, voltage, points):
+    values, volts = raw[current][list(points)], raw[voltage][list(points)]
     return float(np.polyfit(volts, values, 1)[0])
 
 
+def unit_currents(raw, point=0):
+    """Every unit's current by its drain meter at one point of a run."""
+    try:
+        currents = np.array([raw[f"i(vdu{unit})"][point] for unit in range(UNITS)], dtype=float)
+    except (KeyError, IndexError):
+        raise BenchError("the unit currents were not all read") from None
+    if not np.all(np.isfinite(currents)) or not np.all(currents > 0):
+        raise BenchError("the unit currents are not physical")
+    return currents
+
+
 def parameters(found, vdd):
-    """The model's static parameters from the held block runs, at ports only."""
-    cells = found["cells"]
-    if cells["i(vcp)"].size != CELLS + 1:
-        raise BenchError("cell sweep is incomplete")
-    into_p = cells["i(vcp)"]
-    held_p, held_n = float(cells["v(outp_j)"][0]), float(cells["v(outn_j)"][0])
-    load_p = (vdd - held_p) / float(cells["i(vlp)"][0])
-    load_n = (vdd - held_n) / float(cells["i(vln)"][0])
-    added = into_p[1:] - into_p[0]
+    """The model's static parameters from the held block runs, at ports and unit meters only."""
+    held = found["held"]
+    if held["i(vcp)"].size != len(block_points()):
+        raise BenchError("the held sweep is incomplete")
+    into_p = held["i(vcp)"]
+    held_p, held_n = float(held["v(outp_j)"][0]), float(held["v(outn_j)"][0])
+    load_p = (vdd - held_p) / float(held["i(vlp)"][0])
+    load_n = (vdd - held_n) / float(held["i(vln)"][0])
+
+    # A unit's current moves by a few parts in a million between OUTN and OUTP, so the
+    # meters are read with every unit on OUTP
+    lsb = into_p[list(LSB_ALONE)] - into_p[0]
+    added = np.concatenate([unit_currents(found["units"], UNITS_ON), lsb])
     total = float(np.sum(added))
     if not np.all(added > 0) or not all(np.isfinite([load_p, load_n, total])):
         raise BenchError("cell currents or loads are not physical")
 
     # Every cell sits on OUTN when all are off, and none sits on OUTP
-    g_on = _slope(found["slope_n"], "i(vcn)", "v(outn_j)") / total
-    g_off = _slope(found["slope_p"], "i(vcp)", "v(outp_j)") / CELLS
+    g_on = _slope(held, "i(vcn)", "v(outn_j)", SLOPES["n"]) / total
+    g_off = _slope(held, "i(vcp)", "v(outp_j)", SLOPES["p"]) / CELLS
     return Parameters(avdd=vdd, hold_v=(held_p + held_n) / 2, load_p_ohm=load_p, load_n_ohm=load_n,
-                      base_p=float(into_p[0]), base_n=float(cells["i(vcn)"][0]), cells=added,
+                      base_p=float(into_p[0]), base_n=float(held["i(vcn)"][0]), cells=added,
                       g_on=g_on, g_off=g_off)
 
 
 def trim_sequence(found):
-    """AFPS order from the 27 C natural-order sweep on the loads."""
-    trim = found["trim"]["i(vlp)"] - found["trim"]["i(vln)"]
-    if trim.size != UNITS + 1:
-        raise BenchError("trim sweep is incomplete")
-    return afps.search(afps.unit_errors(np.diff(trim)))
+    """AFPS order from every unit's current at the 27 C trim."""
+    return afps.search(afps.unit_errors(unit_currents(found["trim"])))
 
 
-def inside_codes():
-    return [16 * step + low for step in range(UNITS + 1) for low in INSIDE]
+def inside_codes(inside=INSIDE):
+    return [16 * step + low for step in range(UNITS + 1) for low in inside]
 
 
-def transfer_control():
-    count = len(INSIDE) * (UNITS + 1)
-    return f"""{SENTINEL_CONTROL}
-
-* programmed order on the loads at the corner
-{FREE}
-dc vindex 0 {count - 1} 1
-write codes.raw i(vlp) i(vln)"""
-
-
-def transfer_deck(header, netlist, ranks):
-    picks = len(INSIDE)
-    step = f"floor((v(index) + 0.5) / {picks})"
-    low = f"pwl(v(index) - {picks} * {step}, " + ", ".join(f"{index}, {value}" for index, value in enumerate(INSIDE)) + ")"
-    return static_deck("model agreement transistor levels", header, netlist, ranks, f"16 * {step} + {low}",
-                       transfer_control())
+def transfer_order(codes):
+    """Codes in sweep order: segments upwards, each alternately up and down, so that a
+    change of segment switches one unit and leaves the LSB cells as they are."""
+    codes = sorted(set(int(code) for code in codes))
+    order = []
+    for segment in range(UNITS + 1):
+        inside = [code for code in codes if code >> 4 == segment]
+        order += inside if segment % 2 == 0 else inside[::-1]
+    return order
 
 
-TRANSFER_PLOTS = ("sentinel_unit", "sentinel_lsb", "codes")
+def code_cells(code, ranks):
+    """Cells on at a code of the programmed order: a unit from its rank, LSB cell b on bit b."""
+    return np.array([code >> 4 >= rank for rank in ranks] + [bool(code >> bit & 1) for bit in range(LSB_BITS)])
+
+
+def transfer_points(ranks, order):
+    """The sentinels, then each code of the order held and then on the loads.
+
+    With the outputs free, the first Newton steps after a cell switches swing them by
+    volts on their loads, and about one point in five fell back to gmin stepping from
+    scratch. Held, the switching converges in a few steps, and the release after it is
+    a smooth step."""
+    points = list(SENTINEL_POINTS)
+    for code in order:
+        on = code_cells(code, ranks)
+        points += [Point(on), Point(on, held=False)]
+    return points
+
+
+def transfer_deck(header, netlist, ranks, order):
+    """The transistors' levels, on the core without meters, so that the sentinels also
+    show the metered core of the block deck to be the same die."""
+    points = transfer_points(ranks, order)
+    control = f"dc vindex 0 {len(points) - 1} 1\nwrite codes.raw i(vcp) i(vlp) i(vln)"
+    return static_deck("model agreement transistor levels", header, netlist, points,
+                       benchrun.steering_instance(UNITS), control)
+
+
+def transfer_levels(raw, order):
+    """Differential levels by code, ascending, from the free points of a transfer run."""
+    levels = raw["i(vlp)"] - raw["i(vln)"]
+    if levels.size != len(SENTINEL_POINTS) + 2 * len(order):
+        raise BenchError("the transistor sweep is incomplete")
+    by_code = dict(zip(order, levels[len(SENTINEL_POINTS) + 1::2]))
+    codes = np.array(sorted(by_code))
+    return codes, np.array([by_code[code] for code in codes])
+
+
+TRANSFER_PLOTS = ("codes",)
 
 
 # Gate drive of one driver
@@ -551,7 +637,7 @@ def environment():
 
 def block_runs(folder, header, netlist, vdd):
     found = benchrun.simulate(folder, "blocks", block_deck(header, netlist, vdd), minutes=20, plots=BLOCK_PLOTS)
-    return parameters(found, vdd), trim_sequence(found), sentinel(found)
+    return parameters(found, vdd), trim_sequence(found), sentinel(found["held"])
 
 
 def run_model(folder, vvp, parameters, bits, log_name, plusargs=(), minutes=10):

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from tarseq import benchrun, model_agreement, model_blocks
+from tarseq import benchrun, measure, model_agreement, model_blocks
 from tarseq.benchrun import BenchError
 
 ROOT = benchrun.ROOT
@@ -16,6 +16,8 @@ CONFIG = ROOT / "signoff" / "tarseq.toml"
 AGREEMENT_ROW = "model_agreement_project"
 AGREEMENT_FIGURE = "model_agreement.inl_difference_lsb"
 SAMPLE = 1
+# The MSB codes and full scale are enough to see a unit current that the model does not keep
+CHECK_CODES = model_blocks.inside_codes((0,)) + [measure.CODES - 1]
 CELLS = ["tarseq_bias", "tarseq_msb_sources", "tarseq_msb_switches", "tarseq_lsb_array", "tarseq_load"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 OPTIONS = "method=gear reltol=1e-4 klu"
@@ -125,11 +127,12 @@ def parameter_check(folder):
 
 
 def agreement_check(folder):
-    """The agreement bench at the typical corner and one sample, against the project's row."""
+    """The agreement bench at the typical corner and one sample, at the MSB codes, against
+    the project's row."""
     corner, _, _ = locked()
     limit = agreement_limit(CONFIG)
     header = setup(folder, corner, corner["vdd"], sample=SAMPLE)
-    found = model_agreement.agreement(folder, header, schematics(folder), corner["vdd"])
+    found = model_agreement.agreement(folder, header, schematics(folder), corner["vdd"], codes=CHECK_CODES)
     for name, value in model_agreement.printed(found).items():
         print(f"{name} = {value}")
     difference = found["inl_difference_lsb"]

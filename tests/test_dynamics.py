@@ -37,18 +37,20 @@ def test_latency_past_the_search_is_refused():
         dynamics.residual(samples, np.roll(codes, 40), RECORD)
 
 
-def test_tone_choice_takes_the_longest_record_inside_the_budget():
-    per_code = dynamics.ITERATION_BUDGET / 230
-    assert dynamics.tone_choice(per_code) == (224, 11)
-    with pytest.raises(BenchError):
-        dynamics.tone_choice(dynamics.ITERATION_BUDGET)
+def test_the_pilot_only_checks_the_fixed_record():
+    record = dynamics.TONE[0]
+    per_code = dynamics.ITERATION_BUDGET / record
+    assert dynamics.check_budget(per_code) == pytest.approx(dynamics.ITERATION_BUDGET)
+    with pytest.raises(BenchError, match=f"{per_code * 1.01:.1f} iterations"):
+        dynamics.check_budget(per_code * 1.01)
 
 
-def test_every_tone_choice_is_coherent_and_near_5_mhz():
-    for record, cycles in dynamics.TONE_CHOICES:
-        assert np.gcd(record, cycles) == 1
-        assert all(cycles % k for k in range(2, cycles))
-        assert 4.0 < cycles * 100 / record < 6.0
+def test_the_tone_is_coherent_and_near_5_mhz():
+    record, cycles = dynamics.TONE
+    assert (record, cycles) == (224, 11)
+    assert np.gcd(record, cycles) == 1
+    assert all(cycles % k for k in range(2, cycles))
+    assert 4.0 < cycles * 100 / record < 6.0
 
 
 def test_steps_rest_before_and_after_every_move():

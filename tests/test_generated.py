@@ -1,6 +1,9 @@
 from pathlib import Path
 
+import pytest
+
 from tarseq import core_netlist, function_plan
+from tarseq.afps import serial_bits
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -13,10 +16,37 @@ def test_core_netlist_is_current(capsys):
 def test_settling_run_rests_after_each_step():
     plan = function_plan.build_settling()
     assert [direction for _, _, direction in plan.steps] == ["rising", "falling"]
+    assert [code for _, code in plan.code_changes] == [1023, 0]
+    changes = [time for time, _ in plan.code_changes]
     for edge, end, _ in plan.steps:
-        assert end - edge >= 100
-        # CLK stops after the rise that makes the step
-        assert not [rise for rise in plan.clk_rises if edge < rise < end]
+        assert end - edge >= 100 and end <= plan.stop
+        assert edge in changes
+        assert not [time for time in changes if edge < time < end]
+
+
+def test_check_window_clocks_the_decoder_alone():
+    plan = function_plan.build()
+    window = plan.window_rises
+    assert len(window) == function_plan.LOAD_CYCLES
+    assert window[0] > plan.sload_rise
+    # CLK stands still from the serial load to the first code
+    assert not [rise for rise in plan.clk_rises if plan.sdi[0][0] < rise < window[-1] + function_plan.PERIOD]
+    assert not [time for time, _ in plan.code_changes if time < window[-1]]
+    assert max(plan.clk_rises) > window[-1]
+
+    # The vectors' clock rises exactly in the window
+    lines = function_plan.vectors(plan).splitlines()
+    assert lines[0].split()[2] == "clk"
+    clock = [(float(line.split()[0].rstrip("n")), line.split()[1]) for line in lines[1:]]
+    rises = [time for (_, before), (time, after) in zip(clock, clock[1:]) if (before, after) == ("0s", "1s")]
+    assert rises == pytest.approx(window)
+
+
+def test_frame_is_shifted_whole():
+    plan = function_plan.build()
+    assert [bit for _, bit in plan.sdi] == serial_bits(function_plan.ranks())
+    assert len(plan.sclk_rises) == len(serial_bits(function_plan.ranks()))
+    assert max(plan.sclk_rises) < plan.sload_rise
 
 
 def test_power_window_holds_full_scale_steps():

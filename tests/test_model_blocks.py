@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tarseq import gates, model_blocks
+from tarseq import afps, gates, model_blocks
 from tarseq.benchrun import BenchError
 
 
@@ -48,6 +48,141 @@ def test_inside_codes_hold_the_end_points_and_every_segment():
     codes = model_blocks.inside_codes()
     assert codes[0] == 0 and codes[-1] == 1023 and len(codes) == 192
     assert all(16 * step + 7 in codes and 16 * step + 15 in codes for step in range(64))
+    assert model_blocks.inside_codes((0,)) == [16 * step for step in range(64)]
+
+
+def evaluate(condition, index):
+    """A gate or hold condition of the static decks at one sweep index."""
+    text = condition.replace("v(index)", repr(float(index))).replace("&&", " and ").replace("||", " or ")
+    return bool(eval(text))
+
+
+@pytest.mark.parametrize("flags", [[0, 1, 1, 0, 1], [1, 1, 1], [0, 0, 0], [1, 0, 0, 0, 1, 1]])
+def test_index_condition_holds_exactly_at_the_set_indices(flags):
+    condition = model_blocks.index_condition(flags)
+    assert [evaluate(condition, index) for index in range(len(flags))] == [bool(flag) for flag in flags]
+    assert model_blocks.index_runs([0, 1, 1, 0, 1]) == [(1, 2), (4, 4)]
+
+
+def test_index_levels_take_each_value_at_its_index():
+    assert model_blocks.index_levels([0.0, 0.0]) == "0"
+    assert model_blocks.index_levels([0.0, -0.2, 0.2]) == "pwl(v(index), 0, 0, 1, -0.2, 2, 0.2)"
+
+
+def switched(order, ranks):
+    states = np.array([model_blocks.code_cells(code, ranks) for code in order])
+    return np.sum(states[1:] != states[:-1], axis=1)
+
+
+def test_transfer_order_changes_segment_by_one_unit():
+    ranks = list(np.random.default_rng(3).permutation(63) + 1)
+    codes = model_blocks.inside_codes()
+    order = model_blocks.transfer_order(codes)
+    assert sorted(order) == codes and order[:6] == [0, 7, 15, 31, 23, 16]
+    changes = switched(order, ranks)
+    segment_change = np.diff(np.array(order) >> 4) != 0
+    assert np.all(changes[segment_change] == 1) and np.max(changes) == 3
+
+
+def test_code_cells_follow_the_ranks_and_the_low_bits():
+    ranks = list(np.random.default_rng(5).permutation(63) + 1)
+    for code in (0, 15, 16, 500, 1023):
+        on = model_blocks.code_cells(code, ranks)
+        assert np.count_nonzero(on[:63]) == code >> 4
+        assert [bool(code >> bit & 1) for bit in range(4)] == list(on[63:])
+        assert all(on[unit] == (ranks[unit] <= code >> 4) for unit in range(63))
+
+
+def test_block_points_hold_the_sentinels_cells_and_slopes():
+    points = model_blocks.block_points()
+    assert all(point.held for point in points)
+    assert [list(np.flatnonzero(point.on)) for point in points[:3]] == [[], [0], [66]]
+    for bit, index in enumerate(model_blocks.LSB_ALONE):
+        assert list(np.flatnonzero(points[index].on)) == [63 + bit] and points[index].shift == (0.0, 0.0)
+    for side, name in enumerate("pn"):
+        shifts = [points[index].shift[side] for index in model_blocks.SLOPES[name]]
+        assert shifts == [-model_blocks.SLOPE_STEP, 0.0, model_blocks.SLOPE_STEP]
+        assert not any(points[index].on.any() for index in model_blocks.SLOPES[name])
+    on = points[model_blocks.UNITS_ON].on
+    assert np.all(on[:63]) and not np.any(on[63:])
+    assert not model_blocks.TRIM_POINT.held and np.count_nonzero(model_blocks.TRIM_POINT.on) == 63
+
+
+def held_run(cells, base_p=2e-9, base_n=1.0e-3, load=400.0, g_on=2e-3, g_off=1e-9, vdd=3.3):
+    """The held block runs of a known set of cells and slopes."""
+    points = model_blocks.block_points()
+    hold = vdd - model_blocks.HOLD_DROP
+    total = float(np.sum(cells))
+    vcp, vcn, outp, outn = [], [], [], []
+    for point in points:
+        shift_p, shift_n = point.shift
+        on = float(np.sum(cells[point.on]))
+        vcp.append(base_p + on + g_off * 67 * shift_p)
+        vcn.append(base_n - on + g_on * total * shift_n)
+        outp.append(hold + shift_p)
+        outn.append(hold + shift_n)
+    outp, outn = np.array(outp), np.array(outn)
+    held = {"i(vcp)": np.array(vcp), "i(vcn)": np.array(vcn), "v(outp_j)": outp, "v(outn_j)": outn,
+            "i(vlp)": (vdd - outp) / load, "i(vln)": (vdd - outn) / load}
+    units = {f"i(vdu{unit})": np.array([cells[unit] * (1 if point.on[unit] else 0.999) for point in points])
+             for unit in range(63)}
+    return {"held": held, "units": units}
+
+
+def test_parameters_take_units_from_meters_and_lsb_cells_from_their_points():
+    cells = np.concatenate([np.full(63, 16e-6) * (1 + 1e-3 * np.sin(np.arange(63))), [1e-6, 2e-6, 4e-6, 8e-6]])
+    found = model_blocks.parameters(held_run(cells), 3.3)
+    np.testing.assert_allclose(found.cells, cells, rtol=1e-9)
+    assert found.load_p_ohm == pytest.approx(400) and found.hold_v == pytest.approx(3.1)
+    assert found.g_on == pytest.approx(2e-3) and found.g_off == pytest.approx(1e-9)
+    assert found.base_p == pytest.approx(2e-9)
+    assert model_blocks.sentinel(held_run(cells)["held"]) == pytest.approx((cells[0], cells[66]))
+
+
+def test_parameters_refuse_a_missing_unit_meter():
+    cells = np.concatenate([np.full(63, 16e-6), [1e-6, 2e-6, 4e-6, 8e-6]])
+    run = held_run(cells)
+    del run["units"]["i(vdu40)"]
+    with pytest.raises(BenchError, match="unit currents"):
+        model_blocks.parameters(run, 3.3)
+
+
+def test_trim_order_comes_from_the_meters():
+    currents = 16e-6 * (1 + 0.01 * np.random.default_rng(11).standard_normal(63))
+    trim = {f"i(vdu{unit})": np.array([currents[unit]]) for unit in range(63)}
+    sequence = model_blocks.trim_sequence({"trim": trim})
+    assert sequence.order == afps.search(afps.unit_errors(currents)).order
+
+
+def test_block_runs_give_parameters_order_and_sentinel(monkeypatch, tmp_path):
+    cells = np.concatenate([np.full(63, 16e-6) * (1 + 1e-3 * np.cos(np.arange(63))), [1e-6, 2e-6, 4e-6, 8e-6]])
+    found = held_run(cells)
+    found["trim"] = {f"i(vdu{unit})": np.array([cells[unit]]) for unit in range(63)}
+    monkeypatch.setattr(model_blocks.benchrun, "simulate", lambda *arguments, **options: found)
+    parameters, sequence, sentinel = model_blocks.block_runs(tmp_path, "header.spice", "cells.spice", 3.3)
+    np.testing.assert_allclose(parameters.cells, cells, rtol=1e-9)
+    assert sequence.order == afps.search(afps.unit_errors(cells[:63])).order
+    assert sentinel == pytest.approx((cells[0], cells[66]))
+
+
+def test_transfer_points_hold_each_code_before_its_level():
+    ranks = list(range(1, 64))
+    order = [0, 15, 31, 16]
+    points = model_blocks.transfer_points(ranks, order)
+    assert len(points) == 3 + 2 * len(order)
+    for index, code in enumerate(order):
+        held, free = points[3 + 2 * index], points[4 + 2 * index]
+        assert held.held and not free.held
+        assert np.array_equal(held.on, free.on) and np.array_equal(free.on, model_blocks.code_cells(code, ranks))
+
+
+def test_transfer_levels_come_back_in_code_order():
+    order = [0, 15, 31, 16, 1023]
+    levels = np.array([9.0, 9.0, 9.0] + [value for code in order for value in (-1.0, float(code))])
+    codes, found = model_blocks.transfer_levels({"i(vlp)": levels, "i(vln)": np.zeros_like(levels)}, order)
+    assert list(codes) == sorted(order) and list(found) == sorted(order)
+    with pytest.raises(BenchError):
+        model_blocks.transfer_levels({"i(vlp)": levels[:-1], "i(vln)": np.zeros(levels.size - 1)}, order)
 
 
 def static_parameters():
@@ -173,3 +308,18 @@ def test_levels_file_must_hold_levels(tmp_path):
     path.write_text("nothing here\n")
     with pytest.raises(BenchError):
         model_blocks.read_levels(path)
+
+
+def instances(deck):
+    return [line.split()[0] for line in deck.splitlines() if line.startswith("x")]
+
+
+def test_static_decks_expand_the_core_and_loads_in_one_order():
+    ranks = list(range(1, 64))
+    blocks = model_blocks.block_deck("header.spice", "cells.spice", 3.3)
+    transfer = model_blocks.transfer_deck("header.spice", "cells.spice", ranks, model_blocks.inside_codes())
+    assert instances(blocks) == instances(transfer) == ["xsteer", "xloadp", "xloadn"]
+    assert "tarseq_steering_metered" in blocks and "tarseq_steering_metered" not in transfer
+    points = len(model_blocks.block_points())
+    assert f"dc vindex 0 {points - 1} 1" in blocks and f"alter vindex dc={points}\nop" in blocks
+    assert "op" not in model_blocks.block_deck("header.spice", "cells.spice", 3.3, trim=False).split()

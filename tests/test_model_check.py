@@ -42,6 +42,14 @@ def test_agreement_limit_fails_without_its_row(tmp_path, text):
         model_check.agreement_limit(write(tmp_path / "config.toml", text))
 
 
+def test_check_codes_hold_the_end_points_and_every_segment():
+    codes = model_check.CHECK_CODES
+    assert codes[0] == 0 and codes[-1] == 1023 and len(codes) == 65
+    assert sorted(code >> 4 for code in codes[:-1]) == list(range(64))
+    order = model_blocks.transfer_order(codes)
+    assert sorted(order) == codes
+
+
 def test_output_resistance_is_read_at_the_row_supply():
     _, _, resistance_row = model_check.locked()
     assert model_check.row_supplies(resistance_row) == [3.0]
@@ -78,7 +86,7 @@ def agreement_run(monkeypatch, tmp_path, difference):
     kit(tmp_path, monkeypatch)
     monkeypatch.setattr(model_check, "CONFIG", write(tmp_path / "config.toml", ROW))
     found = {"inl_difference_lsb": difference, "inl_difference_code": 512, "codes_compared": 192}
-    monkeypatch.setattr(model_agreement, "agreement", lambda *arguments: found)
+    monkeypatch.setattr(model_agreement, "agreement", lambda *arguments, **options: found)
     return model_check.agreement_check(tmp_path)
 
 
