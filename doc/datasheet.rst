@@ -26,7 +26,8 @@ Features
 * 1.024 mA full scale, differential, into two on-chip loads of 400 Ω (rppd)
   and 1 pF (MIM)
 * AFPS switching order loaded through a serial port (SCLK, SDI, SLOAD, SDO)
-  and checked on chip (its length, a CRC-6 and the permutation) before it is used
+  and checked on chip (its length, a CRC-16, zero pad bits and the permutation)
+  before it is used
 * INL of 0.75 LSB or less after programming, from −40 to 125 C
 * AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V
 * Full scale set by a 64 µA reference current
@@ -152,26 +153,31 @@ edge of their own clock, and a 5 % derate at its slow and fast corners.
 Serial load
 -----------
 
-The switching order travels as a frame of 384 bits, 48 bytes: a CRC-6 of the
-image first, then the image of 63 ranks of six bits each. The rank of unit u
-is the code segment at which the unit turns on, and a valid image holds every
-rank from 1 to 63 exactly once. The CRC goes first, MSB first, then the rank
-of unit 62 down to that of unit 0, each MSB first. A byte-wide host sends the
-frame as 48 bytes, the MSB of each byte first, so the CRC fills the top six
-bits of the first byte and the rank of unit 0 the low six bits of the last.
-SCLK may pause between bytes, or between any two bits, for as long as the host
-likes, with or without CLK.
+The switching order travels as a frame of 400 bits, 50 bytes: a CRC-16 first,
+then six pad bits that must be zero, then the image of 63 ranks of six bits
+each. The rank of unit u is the code segment at which the unit turns on, and a
+valid image holds every rank from 1 to 63 exactly once. Every field goes MSB
+first, and the ranks run from unit 62 down to unit 0. A byte-wide host sends
+the frame as 50 bytes, the MSB of each byte first: two bytes of CRC, then a
+byte whose top six bits are the pad bits, and last a byte that ends with the
+rank of unit 0. SCLK may pause between bytes, or between any two bits, for as
+long as the host likes, with or without CLK.
 
-The CRC uses the polynomial x^6 + x + 1. Its register starts at zero, takes the
-378 image bits in send order, and is sent as it ends, with no final XOR. A bit
-at a time, the feedback is the register's bit 5 XOR the image bit, the register
-shifts left by one, and a feedback of 1 then inverts its bits 1 and 0. The CRC
-of the natural order is 001100 (binary). ``tarseq-afps --bits`` writes the
-whole frame.
+The CRC is CRC-16/XMODEM (polynomial x^16 + x^12 + x^5 + 1, register from
+zero, no reflection, no final XOR) of the 48 bytes after it, the pad bits and
+the ranks, so a host can take it from a library routine (Python's
+``binascii.crc_hqx(data, 0)``). The CRC of the natural order is 0x0605.
+``tarseq-afps --bits`` writes the whole frame.
+
+The check finds every error of up to three bits and every error of an odd
+number of bits in the frame, because the CRC has a Hamming distance of 4 over
+its 400 bits. It also finds every burst of up to 16 bits in send order, and
+every exchange of two ranks. Any frame whose length is not exactly 400 bits is
+rejected by the bit count, and a pad bit that is not zero by its own check.
 
 A load runs as follows:
 
-1. With SLOAD low, shift in the 384 bits on SDI, one on each rising SCLK edge.
+1. With SLOAD low, shift in the 400 bits on SDI, one on each rising SCLK edge.
 2. Raise SLOAD. The shift register and the bit count now hold still, so a
    stray SCLK edge cannot change the frame under check. CLK must run during
    the load. SLOAD is synchronised to CLK, the checker marks eight ranks and
@@ -186,16 +192,16 @@ A load runs as follows:
 ::
 
     SCLK      _|‾|_|‾|_ ... _|‾|______________________________________________________|‾|_
-    SDI       X crc[5] X crc[4] X ... X r0[0] X
+    SDI       X crc[15] X crc[14] X ... X r0[0] X
     SLOAD     __________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
     CLK       _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|
                                                 |<-  13 CLK cycles  ->|<-  4 cycles ->|
     TABLE_OK  old =====================================\_____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
                                                                       ^ TABLE_OK read here
 
-A frame is loaded only when three things hold: exactly 384 bits were shifted
-in since the synchronised SLOAD last fell (or since reset), the CRC matches
-the image, and the ranks are a permutation of 1..63. The port counts the bits
+A frame is loaded only when four things hold: exactly 400 bits were shifted
+in since the synchronised SLOAD last fell (or since reset), the CRC matches,
+the pad bits are zero, and the ranks are a permutation of 1..63. The port counts the bits
 that it shifts, not SCLK edges. An SCLK edge shifts and counts nothing while
 SLOAD is high and until the synchroniser has seen SLOAD fall, two to three CLK
 cycles after the pin. Edges in the first two CLK cycles after SLOAD falls are
@@ -206,8 +212,8 @@ read that the synchroniser sees ends the frame, whatever its outcome, so the
 next load needs a whole new frame. A SLOAD pulse that starts and ends while
 CLK is stopped is never seen and ends nothing.
 
-A short or long frame, a CRC that does not match, a rank of 0 or a repeated
-rank rejects the load. The table that was active stays active and TABLE_OK
+A short or long frame, a CRC that does not match, a pad bit set, a rank of 0
+or a repeated rank rejects the load. The table that was active stays active and TABLE_OK
 stays low. Dropping SLOAD before the copy abandons the load with the same
 result. Note that TABLE_OK low therefore does not mean the natural order. To
 recover, the host sends the whole frame again and raises SLOAD.
@@ -222,11 +228,12 @@ their values. A read runs as follows:
 1. Four CLK cycles or more after SLOAD last fell, raise SLOAD without shifting
    any bit.
 2. Keep SLOAD high for four CLK cycles. SDO then shows the first bit of the
-   frame of the table in use, its CRC's bit 5.
-3. Sample SDO, then give a rising SCLK edge, 384 times. Each rising edge moves
-   SDO to the next bit in send order, so the host reads the CRC and then the
-   ranks of units 62 down to 0, as a load sends them. SDI is ignored, and the
-   edges are neither shifted nor counted. SDO reads 0 after the 384th edge.
+   frame of the table in use, its CRC's bit 15.
+3. Sample SDO, then give a rising SCLK edge, 400 times. Each rising edge moves
+   SDO to the next bit in send order, so the host reads the CRC, the pad bits
+   (zero) and then the ranks of units 62 down to 0, as a load sends them. SDI
+   is ignored, and the edges are neither shifted nor counted. SDO reads 0
+   after the 400th edge.
 4. Drop SLOAD, which ends the read, and wait four CLK cycles before the next
    SCLK edge.
 
@@ -236,10 +243,10 @@ their values. A read runs as follows:
     CLK       _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|
                  |<- 4 cycles ->|                                   |<- 4 cycles ->|
     SCLK      __________________________|‾|_|‾|_ ... _|‾|_|‾|______________________|‾|_
-    SDO       shift register ===X crc[5] X crc[4] X ... X r0[0] X 0 X shift register
+    SDO       shift register ===X crc[15] X crc[14] X ... X r0[0] X 0 X shift register
                                         ^ sampled before each rising edge
 
-After reset the frame read back is the natural order's, with CRC 001100. After
+After reset the frame read back is the natural order's, with CRC 0x0605. After
 a good load it is the frame that was loaded, and after a rejected load that of
 the table still in use. Outside a read, SDO shows the last bit of the shift
 register, which is the first bit sent once a whole frame is in.
@@ -263,8 +270,9 @@ Each part is measured once, at 27 C with AVDD at 3.3 V and DVDD at 1.2 V:
    consistent unit.
 3. Write them to a file, one a line with unit 0 first, and run
    ``tarseq-afps currents.txt --ranks ranks.txt --bits bits.txt`` (or
-   ``python3 -m tarseq.afps``). bits.txt holds the 384 bits of the frame in
-   send order, the CRC-6 and then the 378 bits of the ranks, one a line.
+   ``python3 -m tarseq.afps``). bits.txt holds the 400 bits of the frame in
+   send order, the CRC-16, the six pad bits and then the 378 bits of the
+   ranks, one a line.
    The tool prints unit_dnl_lsb, the largest unit error, and msb_inl_lsb, the
    INL that the order leaves at the MSB codes. ``--order`` writes the units in
    switching order.

@@ -194,6 +194,25 @@ An SCLK edge at the same instant as a CLK edge
    simulator's event order. The edges now come 2, 9 and 16 ns after SLOAD
    falls, none on a CLK edge.
 
+The CRC-6 passed two errors 63 bits apart
+   The frame's CRC-6 (x^6 + x + 1) is primitive with period 63, so any two bit
+   errors 63 bits apart leave it unchanged. Two ranks one bit apart, held by
+   units 21 apart, exchange under such a pair, and the frame still held a
+   permutation, so it loaded with TABLE_OK high (design review C2). The frame
+   is now 400 bits: a CRC-16 (x^16 + x^12 + x^5 + 1 from zero, the XMODEM
+   variant), six pad bits that must be zero, then the ranks, all laid out in
+   rtl/tarseq_frame.svh, which the decoder, its testbenches, the model's
+   table load and tarseq-afps read. With the pad bits first and the CRC after
+   them, some bursts of 13 to 16 bits across the CRC and the ranks passed
+   (one of 16 bits from bit 8); with the CRC first and the pad bits between,
+   tests/test_afps.py shows every burst of up to 16 bits, every error of up to
+   three bits and every exchange of two ranks caught. The decoder keeps only
+   the CRC and the ranks of the active table (394 flops) and sends the pad
+   bits as zeros in a read-back. The routed decoder grew from 4,607 to 5,055
+   cells, its setup slack went from 1.205 to 1.489 ns and its hold slack from
+   0.0604 to 0.0605 ns, because the worst hold path (the CODE input to its
+   register) does not touch the new logic.
+
 Benches
 -------
 
@@ -337,6 +356,139 @@ The code run takes trtol 7
    trtol 7. Both runs shared a loaded machine, where the bench took 2,042 and
    1,469 CPU-seconds.
 
+Sign-off time
+-------------
+
+A DC point cost forty Newton iterations
+   A DC point of the steering core that switched one unit took about 40 Newton
+   iterations, at about 7 ms each, 85 % of it in the PSP device load. The kit's
+   PSP models come through OSDI without voltage limiting, so when a cell's
+   gates swing by the whole supply, Newton's first steps take the switch pair's
+   common node and the outputs far out, and the switch walks out of deep
+   cut-off over many iterations. Some points never converge and fall back to
+   gmin stepping, which costs hundreds. On the 27 C trim sweep at slow_cold
+   sample 4 (64 points, 3,087 iterations at the linearity bench's settings)
+   none of reltol 1e-3, abstol 1e-10, vntol 1e-5, itl2 of 500, the sparse
+   solver, half steps with both gates high, or a gate ramp of two or four
+   sub-steps brought the count down by more than a fifth. A unit alone with
+   ideal bias took 22 to 47 iterations for each swap. Smooth changes, a supply
+   or IREF sweep, took one or two a point. With both outputs held by voltage
+   sources the same sweep took 1,506 iterations and no gmin stepping.
+
+   The static decks now solve each point twice: once with the outputs held
+   near their level by a switched conductance, which keeps the switching local,
+   and once released onto the loads, which is a smooth change. The linearity
+   sweep at slow_cold sample 4 took 3,614 iterations for 143 codes, against
+   6,539 for the same codes without the holds, with no gmin stepping. The
+   levels agree within 1e-8 LSB. At the header's reltol of 1e-4 a weakly tied
+   node lagged from point to point by up to 6e-5 LSB, so these decks run at
+   reltol 1e-6, which costs about 5 % more iterations.
+
+The 27 C trim is one operating point
+   The linearity and model benches read the 63 unit currents at 27 C through a
+   zero-volt meter in each unit's drain, in one operating point with every unit
+   on OUTP (``tarseq_steering_metered``, the same core with each unit's drain
+   on two ports). That replaces the 64-point natural sweep on the loads, as a
+   tester reads each unit with its output held. At slow_cold sample 4 the
+   metered currents agree with the sweep's steps within 5e-6 (relative
+   standard deviation) and give the same AFPS order. At tt, samples 1 to 3 of
+   the model benches, the order first differs at step 4, 15 and 24, because a
+   sweep's step holds the unit's current on both outputs and the meter only
+   its OUTP current (2.4e-6 apart); the predicted trim DNL and INL agree
+   within 1e-4 LSB. Every bench of a die now takes the same reading.
+
+The linearity bench as DC points
+   The programmed sweep was a 16 µs transient through the co-simulated decoder
+   with a 200 ns hold a code, 94 s of the bench's 150 s, and its ideal gates
+   crossed at mid-rail, which gave the deck a 28 ns tail that the circuit does
+   not have (design review C3). The decoder now takes the table through its
+   serial port in Icarus (benches/decoder_states_tb.sv), reads it back, and
+   gives T and B at each code of the sweep. The deck applies those states as
+   DC points, held then released, after the natural sweep: codes 0 to 1008 in
+   the natural order, then 1008 down to 0 in the programmed order, then codes
+   1 to 15, so each point switches one unit or a few LSB cells. Below code 16
+   no unit is on in either order, so the natural transfer takes its LSB steps
+   from the programmed sweep. The bench now prints ``table_ok`` from the
+   decoder run in place of the transient's ``table_ok_v``, and
+   ``sentinel_metered_ua``, twice the rank-1 unit's metered current at the
+   corner, which the two other sentinels must match within 5e-5.
+
+   The comparison below takes the figures before from the clean-clone
+   ``.ci/run`` of 2996017 and after from the bench run alone on the same
+   header and netlist. The binding margins are those of slow_cold sample 4,
+   the worst sample: 2 % is 0.0077 LSB of INL and 0.0059 LSB of DNL.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - slow_cold 4, before
+        - after
+        - tt 1, before
+        - after
+        - fast_hot 1, before
+        - after
+      * - inl_lsb
+        - 0.3656
+        - 0.3656
+        - 0.2013
+        - 0.2012
+        - 0.1798
+        - 0.1799
+      * - dnl_lsb
+        - 0.4547
+        - 0.4550
+        - 0.3020
+        - 0.3020
+        - 0.2675
+        - 0.2676
+      * - inl_natural_lsb
+        - 0.5641
+        - 0.5641
+        - 0.5899
+        - 0.5899
+        - 0.5170
+        - 0.5170
+      * - trim_unit_dnl_lsb
+        - 0.2685
+        - 0.2684
+        - 0.2313
+        - 0.2313
+        - 0.2384
+        - 0.2384
+      * - trim_predicted_msb_inl_lsb
+        - 0.1421
+        - 0.1421
+        - 0.1227
+        - 0.1228
+        - 0.1257
+        - 0.1257
+      * - sentinel_corner_ua
+        - 31.51254
+        - 31.51233
+        - 32.28791
+        - 32.28769
+        - 32.27671
+        - 32.27690
+      * - dnl_carry_rest_lsb
+        - 0.1456
+        - 0.1459
+        - −0.0810
+        - −0.0810
+        - −0.0761
+        - −0.0762
+      * - simulation_cpu_s
+        - 137.2
+        - 28.3
+        - 155.4
+        - 29.3
+        - 143.4
+        - 30.6
+
+   The worst DNL code and unit, the unit's corner and trim errors and
+   sentinel_static_ua are unchanged at all three. The corner sentinel of the
+   transient read 0.2 nA above the DC level, the tail that C3 describes.
+
 Real-number model
 -----------------
 
@@ -363,13 +515,13 @@ The settling fit read a step that never happened
    unless the two steps have opposite signs and sizes within 25 % of each
    other.
 
-The transfer sweep passes through gmin stepping
-   In the model agreement bench's transistor deck, 39 of the 192 DC points go
-   through dynamic gmin stepping, which makes that sweep take about 64 s of the
-   bench's 100 s. Raising ``itl2`` to 400 took 183 s and left the count at 39,
-   so the sweep was left as it is. The sentinel agrees within 1e-4 and the
-   model agrees within 0.001 LSB at every sample, so the stepping does not move
-   the levels by a figure that the row can see.
+The transfer sweep passed through gmin stepping
+   In the model agreement bench's transistor deck, 39 of the 192 DC points went
+   through dynamic gmin stepping, which made that sweep take about 64 s of the
+   bench's 100 s. Raising ``itl2`` to 400 took 183 s and left the count at 39.
+   The cause and its cure are under "A DC point cost forty Newton iterations"
+   below: every code is now solved with the outputs held and then released,
+   and no point of the sweep falls back to gmin stepping.
 
 A switching delay at or above the CLK period skipped edges
    The first model delayed the summed output level by one fitted delay after

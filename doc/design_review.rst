@@ -269,7 +269,8 @@ stand on the pending list until then.
        ranks. The SCLK domain counts the bits shifted since the synchronised
        SLOAD fell, and a load is accepted only with exactly 384 of them, a
        matching CRC and a permutation. A rejected load keeps the table in use
-       with TABLE_OK low.
+       with TABLE_OK low. The budget part replaced the CRC-6 by a CRC-16 in a
+       frame of 400 bits (C2).
      - Decoder bench cases after a good load, each checking TABLE_OK, T over
        all codes and the read-back: reloads short by 6 and 120 bits (built so
        that only the count rejects them), long by 6 and 512 bits, a frame cut
@@ -445,3 +446,71 @@ CPU-minutes, so they have none. This is what shows each can fail.
      - None beyond the rank_compare fault, which fails the decoder bench.
        The switch_drain fault would give code errors, but a rerun of the
        function bench costs 55 CPU-minutes.
+
+Review of the repairs and dynamics
+----------------------------------
+
+The landed repairs were read again with their clean-clone run, the serial
+port was tried with cases of its own, and the dynamics bench was run on two
+draws outside the sign-off. The cases below came with the budget part, which
+also took the budget plan's cases Q1 to Q5 (the leads of the CPU cut, the
+corner deck's tail, the wall time's critical path, the frame's count cases
+and the tone's length).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The sign-off could not finish on a 2-core machine. A clean-clone run
+       took 41.4 minutes and 227 CPU-minutes on 8 cores, at least 114 minutes
+       of simulation on 2 cores against CI's 120.
+     - Serious
+     - The same rows, corners, samples and faults in at most half the CPU
+       time and 0.7 of the wall time of the repairs' run on the same machine.
+       The static decks hold the outputs while the cells switch and then
+       release them, the 27 C trim is one metered operating point, the
+       programmed sweep is DC points from the decoder's own T and B, settling
+       comes from a replay of measured gate waveforms, the table check window
+       of the code run has the analog clock stopped, and the own-command
+       fault checks are short. Each change that can move a figure was
+       compared before and after (doc/design_notes.rst, "Sign-off time").
+     - The two clean-clone ``.ci/run`` results in the README's CPU table,
+       with their ratios and the final run's critical path
+   * - C2
+     - The CRC-6 passes any two bit errors 63 bits apart, so two ranks one
+       bit apart held by units 21 apart exchange and still load.
+     - Minor
+     - A frame of 400 bits: a CRC-16 (x^16 + x^12 + x^5 + 1, from zero), six
+       pad bits that must be zero, then the ranks, laid out once in
+       rtl/tarseq_frame.svh for the decoder, the testbenches, the model's
+       table load and tarseq-afps.
+     - Decoder bench cases after a good load, each checked over all codes
+       and by read-back: ranks 4 and 20 exchanged between units 10 and 31,
+       two bit errors 63 bits apart, the first and the last pad bit set;
+       short reloads of 1, 6 and 120 bits and a frame cut by RST_N rebuilt
+       for the new frame. tests/test_afps.py checks every error of up to
+       three bits, every burst of up to 16 bits and every exchange of two
+       ranks. Faults rank_compare and frame_count
+   * - C3
+     - The linearity corner deck had a 28 ns tail after its jump from code
+       1008 to code 1, because its ideal gates crossed at mid-rail.
+     - Minor
+     - The programmed sweep is DC points whose cell states come from the
+       decoder's T and B in Icarus after the table is loaded and read back,
+       so no hold time is left to choose.
+     - linearity bench; the comparison at slow_cold sample 4 in
+       doc/design_notes.rst, "The linearity bench as DC points"
+   * - C4
+     - The dynamics bench chose its record from an iteration budget, so the
+       residual figures moved with the simulator's iteration count.
+     - Minor
+     - The record is fixed at 224 codes and 11 cycles. The pilot only checks
+       that the record fits its iteration line, and the bench fails with the
+       pilot's figure if it does not.
+     - dynamics bench (pilot_iterations_per_code); tests/test_dynamics.py

@@ -185,7 +185,8 @@ line:
 
 | Parameter | Block run |
 |---|---|
-| unit0_a to unit62_a, lsb0_a to lsb3_a | Each cell turned on alone, both outputs held 0.2 V below AVDD, read at OUTP |
+| unit0_a to unit62_a | Every unit on OUTP, both outputs held 0.2 V below AVDD, each unit read by a meter in its drain |
+| lsb0_a to lsb3_a | Each LSB cell turned on alone, the outputs held, read at OUTP |
 | base_p_a, base_n_a | The same run with every cell off |
 | g_on_s_per_a, g_off_s | Slopes of OUTN's and OUTP's currents with every cell off, each output stepped ±0.2 V |
 | load_p_ohm, load_n_ohm, hold_v, avdd_v | The loads' currents at the held level |
@@ -205,7 +206,7 @@ the same order as the compared transistor deck, so they draw the same die, and t
 decks print unit 0's and the 8 µA cell's current as a sentinel (review case V7). The model
 agreement bench compares the model's INL with the transistors' at the 64 MSB codes and at
 16k + 7 and 16k + 15, each as a DC operating point at the corner after the table found at
-27 C. The spectrum bench plays a tone of 199 cycles in 4,096 codes (4.858 MHz) and takes
+27 C, solved first with both outputs held and then on the loads. The spectrum bench plays a tone of 199 cycles in 4,096 codes (4.858 MHz) and takes
 the SFDR from the model's output sampled 16 times a CLK period, in the converter's first
 Nyquist zone.
 
@@ -246,9 +247,10 @@ tt, on mismatch sample 1 with the extracted array:
    between the step and the full-scale step of the same direction scaled to its size, in
    pV·s and LSB·ns, with its peak in LSB.
 
-The tone's length comes from a pilot of its first 16 codes: the bench takes the longest
-record in its list whose Newton iterations, at the pilot's rate, fit a fixed count of
-66,000, so it depends on the circuit and not on the machine's load. Its spectrum is taken
+The tone is fixed at 11 cycles in 224 codes (4.911 MHz). A pilot of its first 16 codes
+checks that the record's Newton iterations, at the pilot's rate, fit a line of 66,000, and
+the bench fails with the pilot's figure if they do not, so a record that grew with the
+simulator's iteration count cannot move the residual figures (review case C4). Its spectrum is taken
 from the output sampled 16 times a CLK period, on time points that a marker source puts
 exactly at the sampling instants, in the converter's first Nyquist zone. The bench also
 takes the spectrum of the residual, the output less the ideal 10-bit levels of the same
@@ -264,8 +266,8 @@ mismatch sections and seed 1, because signoff runs a row on mismatch samples onl
 samples up and one tone already takes the bench's time. Two project rows stand on it:
 the transistors' residual spur at most −62 dBc (the specification's SFDR stretch figure,
 on transistors), and the model's residual spur no more than 3 dB below the transistors'.
-`make dynamics-check` runs a short version (a 64-code tone on the schematics, natural
-order, one driver's waveforms for every cell) for the planted faults.
+`make dynamics-check` runs a short version (a tone of one cycle in 20 codes on the
+schematics, natural order, one driver's waveforms for every cell) for the planted faults.
 
 ## Error budget
 
@@ -343,20 +345,25 @@ Run the tests:
 | `tarseq-budget` | Pelgrom error budget of the unit at slow_cold, with the LSB array, the AVSS drop, the expected worst carry DNL and the area that intrinsic accuracy would need |
 | `make layout` | Draws build/gds/tarseq_msb_sources.gds (part of `make all`) |
 | `make crossings` | Runs the shortest bench of each block at the six corner crossings |
-| `make model` | Builds the model's two Icarus testbenches (part of `make all`) |
+| `make model` | Builds the model's two Icarus testbenches and the decoder-state testbench of the linearity bench (part of `make all`) |
 | `make model-run MODEL_RUN=F` | Runs the model on its own through the spectrum testbench, from the parameters, table and tone codes of one spectrum run folder F, and prints its SFDR |
 | `make model-check` | Runs the model's block runs at tt without mismatch and holds the model's full scale to its limits, and its output resistance at AVDD 3.0 V |
-| `make model-agreement-check` | Runs the model agreement bench on the schematics at tt, sample 1, and holds it to the project's 0.01 LSB |
-| `make dynamics-check` | Runs a 64-code tone on the schematics at tt, sample 1, on transistors and on the model, and holds both residual rows |
+| `make model-agreement-check` | Runs the model agreement bench on the schematics at tt, sample 1, at the 64 MSB codes and code 1023, and holds it to the project's 0.01 LSB |
+| `make dynamics-check` | Runs a 20-code tone of one cycle on the schematics at tt, sample 1, on transistors and on the model, and holds both residual rows |
 | `make decoder-flow` | Places and routes the decoder with the kit's OpenROAD flow into build/flow |
 | `make datasheet SIGNOFF_RUN=F` | Writes the datasheet's plots and characteristics table from a sign-off run folder F |
 | `tarseq-measure LEVELS` | INL and DNL of a transfer in its own differential LSB |
 
-The serial frame holds a CRC-6 of the image (x^6 + x + 1, from zero) and then the 63 ranks,
-six bits each, 384 bits or 48 bytes. It is sent CRC first, then unit 62 down to unit 0, each
-field MSB first, while SLOAD is low. The decoder loads it only when exactly 384 bits were
-shifted since SLOAD last fell, the CRC matches and the ranks are a permutation of 1..63;
-otherwise the table in use stays and TABLE_OK is low. After SLOAD rises the host keeps it high
+The serial frame is 400 bits or 50 bytes, laid out in rtl/tarseq_frame.svh, which the
+decoder, its testbenches, the model's table load and tarseq-afps all read. It holds a CRC-16,
+six pad bits that must be zero, and the 63 ranks of six bits each, and it is sent in that
+order, the ranks from unit 62 down to unit 0, each field MSB first, while SLOAD is low. The
+CRC is CRC-16/XMODEM (x^16 + x^12 + x^5 + 1, from zero) of the 48 bytes after it. The decoder
+loads a frame only when exactly 400 bits were shifted since SLOAD last fell, the CRC matches,
+the pad bits are zero and the ranks are a permutation of 1..63. Otherwise the table in use
+stays and TABLE_OK is low. The CRC has a Hamming distance of 4 over the frame, so every error
+of up to three bits is caught, and so is every burst of up to 16 bits in send order and every
+exchange of two ranks (tests/test_afps.py checks all three exhaustively). After SLOAD rises the host keeps it high
 for 13 CLK cycles before it reads TABLE_OK, and after SLOAD falls it waits four CLK cycles
 before the next SCLK edge. SLOAD raised with no bit shifted reads the table in use back: four
 CLK cycles later SDO shows the first bit of its frame, and each rising SCLK edge the next.
