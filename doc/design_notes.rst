@@ -384,18 +384,24 @@ A DC point cost forty Newton iterations
    node lagged from point to point by up to 6e-5 LSB, so these decks run at
    reltol 1e-6, which costs about 5 % more iterations.
 
-The 27 C trim is one operating point
-   The linearity and model benches read the 63 unit currents at 27 C through a
-   zero-volt meter in each unit's drain, in one operating point with every unit
-   on OUTP (``tarseq_steering_metered``, the same core with each unit's drain
-   on two ports). That replaces the 64-point natural sweep on the loads, as a
-   tester reads each unit with its output held. At slow_cold sample 4 the
-   metered currents agree with the sweep's steps within 5e-6 (relative
-   standard deviation) and give the same AFPS order. At tt, samples 1 to 3 of
-   the model benches, the order first differs at step 4, 15 and 24, because a
-   sweep's step holds the unit's current on both outputs and the meter only
-   its OUTP current (2.4e-6 apart); the predicted trim DNL and INL agree
-   within 1e-4 LSB. Every bench of a die now takes the same reading.
+The 27 C trim stays a natural-order sweep
+   A zero-volt meter in each unit's drain (``tarseq_steering_metered``, the
+   same core with each unit's drain on two ports) reads all 63 unit currents
+   in one operating point, as a tester reads each unit with its output held.
+   At slow_cold sample 4 those currents agree with the steps of the 27 C
+   natural sweep within 5e-6 (relative standard deviation) and give the same
+   AFPS order. At tt samples 1 to 3 the order first differs at step 4, 15 and
+   24, because a sweep's step moves the unit's current off one output and onto
+   the other, which a meter on one side does not see (2.4e-6 apart). The
+   tables then differ, and with them the dynamics bench's residuals: its model
+   residual margin moved from −0.51 to −0.75 dB, against the 0.05 dB that 2 %
+   of its margin allows. The trim is therefore still the natural-order sweep
+   on the loads, now held then released at each code. Its steps agree with the
+   old sweep's within 1.6e-7 and gave the same ranks at every run compared
+   (linearity at slow_cold sample 4, tt sample 1 and fast_hot sample 1; the
+   block runs at tt sample 1 and slow_cold sample 2). The meters stay for the
+   model's unit currents with the outputs held, and for the linearity bench's
+   third sentinel.
 
 The linearity bench as DC points
    The programmed sweep was a 16 µs transient through the co-simulated decoder
@@ -414,8 +420,8 @@ The linearity bench as DC points
    corner, which the two other sentinels must match within 5e-5.
 
    The comparison below takes the figures before from the clean-clone
-   ``.ci/run`` of 2996017 and after from the bench run alone on the same
-   header and netlist. The binding margins are those of slow_cold sample 4,
+   ``.ci/run`` of 2996017 and after from the bench run on the same header and
+   netlist, three at a time on this machine. The binding margins are those of slow_cold sample 4,
    the worst sample: 2 % is 0.0077 LSB of INL and 0.0059 LSB of DNL.
 
    .. list-table::
@@ -451,7 +457,7 @@ The linearity bench as DC points
         - 0.5170
       * - trim_unit_dnl_lsb
         - 0.2685
-        - 0.2684
+        - 0.2685
         - 0.2313
         - 0.2313
         - 0.2384
@@ -460,7 +466,7 @@ The linearity bench as DC points
         - 0.1421
         - 0.1421
         - 0.1227
-        - 0.1228
+        - 0.1227
         - 0.1257
         - 0.1257
       * - sentinel_corner_ua
@@ -479,14 +485,14 @@ The linearity bench as DC points
         - −0.0762
       * - simulation_cpu_s
         - 137.2
-        - 28.3
+        - 32.6
         - 155.4
-        - 29.3
+        - 40.6
         - 143.4
-        - 30.6
+        - 38.6
 
-   The worst DNL code and unit, the unit's corner and trim errors and
-   sentinel_static_ua are unchanged at all three. The corner sentinel of the
+   The ranks, the worst DNL code and unit, the unit's corner and trim errors
+   and sentinel_static_ua are unchanged at all three. The corner sentinel of the
    transient read 0.2 nA above the DC level, the tail that C3 describes.
 
 Real-number model

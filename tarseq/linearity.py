@@ -1,12 +1,10 @@
-"""Linearity command bench: the unit currents at the 27 C trim, AFPS, then the natural and
-programmed transfers at the corner, all as operating points of one deck.
+"""Linearity command bench: the 27 C trim, AFPS, then the natural and programmed transfers
+at the corner, all as DC points of one deck.
 
 Each die is measured on itself at test, so the trim keeps the corner's process and the
-sample's mismatch and changes only the temperature and supplies. One operating point
-reads every unit current at once through a meter in its drain, as a tester reads the
-units. The decoder takes the table through its serial port in Icarus, reads it back,
-and gives its T and B outputs at each code of the programmed sweep, which the deck then
-applies as DC points.
+sample's mismatch and changes only the temperature and supplies. The decoder takes the
+table through its serial port in Icarus, reads it back, and gives its T and B outputs at
+each code of the programmed sweep, which the deck then applies as DC points.
 """
 
 import os
@@ -115,20 +113,22 @@ rusage all
 """
 
 
-def unit_control(temp, vdd):
-    """Every unit current with all units on OUTP, at the 27 C trim and then at the corner."""
-    meters = benchrun.wrap("write {plot}.raw " + " ".join(f"i(vdu{unit})" for unit in range(UNITS)))
+def unit_control(points, temp, vdd):
+    """The natural order on the loads at the 27 C trim, then every unit current at the
+    corner with all units on OUTP."""
+    meters = benchrun.wrap("write units.raw " + " ".join(f"i(vdu{unit})" for unit in range(UNITS)))
     return f"""* trim measurement at 27 C and nominal supplies
 option temp={TRIM['temp']}
 alter vavdd dc={TRIM['vdd']}
-op
-{meters.format(plot="trim")}
+dc vindex 0 {points - 1} 1
+write trim.raw i(vmp) i(vmn)
 
-* the same at the corner
+* unit currents at the corner
 option temp={temp}
 alter vavdd dc={vdd}
+alter vindex dc={points - 1}
 op
-{meters.format(plot="units")}"""
+{meters}"""
 
 
 def sweep_control(points):
@@ -143,13 +143,6 @@ def held_then_free(states):
     gmin stepping. Held, the switch converges in a few steps, and the release after it
     is a smooth change."""
     return np.repeat(states, 2, axis=0), np.tile([True, False], len(states))
-
-
-def unit_currents(raw):
-    currents = np.array([raw[f"i(vdu{unit})"] for unit in range(UNITS)], dtype=float)
-    if currents.shape != (UNITS, 1) or not np.all(currents > 0):
-        raise BenchError("the unit currents were not all read")
-    return currents[:, 0]
 
 
 def output(raw):
@@ -207,10 +200,15 @@ def main():
         # The trim run gives the AFPS order, which the programmed states need, so the
         # unit currents and the sweeps are two runs of one deck.
         natural = np.array([natural_states(code) for code in NATURAL])
-        free = np.zeros(len(natural), dtype=bool)
-        found = benchrun.simulate(folder, "units", deck("linearity unit currents", header, netlist, natural, free,
-                                                        unit_control(temp, vdd)), minutes=10, plots=("trim", "units"))
-        trim, corner_units = unit_currents(found["trim"]), unit_currents(found["units"])
+        points, held = held_then_free(natural)
+        found = benchrun.simulate(folder, "units", deck("linearity trim and unit currents", header, netlist, points,
+                                                        held, unit_control(len(points), temp, vdd)),
+                                  minutes=10, plots=("trim", "units"))
+        trim_levels = output(found["trim"])
+        if trim_levels.size != len(points):
+            raise BenchError("the trim sweep is incomplete")
+        trim = np.diff(trim_levels[~held])
+        corner_units = model_blocks.unit_currents(found["units"])
         sequence = afps.search(afps.unit_errors(trim))
         (folder / "ranks.txt").write_text("".join(f"{rank}\n" for rank in sequence.ranks))
 

@@ -217,7 +217,10 @@ def block_points():
 LSB_ALONE = (5, 4, 3, 2)          # block point of LSB cell 0 to 3 alone
 SLOPES = {"p": (6, 0, 8), "n": (9, 0, 11)}
 UNITS_ON = 12
-TRIM_POINT = Point(cells_on(*range(UNITS)), held=False)   # every unit on OUTP, on the loads
+# Trim measurement: the natural order on the loads, each code held and then released.
+# The steps hold each unit's current on both outputs, which a meter on one side does not
+# (2.4e-6 apart at tt), and the AFPS order follows such differences.
+TRIM_POINTS = [Point(cells_on(*range(step)), held=held) for step in range(UNITS + 1) for held in (True, False)]
 
 
 def meter_vectors():
@@ -225,7 +228,7 @@ def meter_vectors():
 
 
 def block_control(points, trim=True):
-    """The held points at the corner, then the 27 C trim measurement as one operating point."""
+    """The held points at the corner, then the 27 C trim measurement in the natural order."""
     held = f"""dc vindex 0 {len(points) - 1} 1
 {benchrun.wrap("write units.raw " + meter_vectors())}
 write held.raw i(vcp) i(vcn) i(vlp) i(vln) v(outp_j) v(outn_j)"""
@@ -233,17 +236,16 @@ write held.raw i(vcp) i(vcn) i(vlp) i(vln) v(outp_j) v(outn_j)"""
         return held
     return f"""{held}
 
-* trim measurement: every unit on OUTP, on the loads at 27 C and nominal supply
+* trim measurement: natural order on the loads at 27 C and nominal supply
 option temp={TRIM['temp']}
 alter vavdd dc={TRIM['vdd']}
-alter vindex dc={len(points)}
-op
-{benchrun.wrap("write trim.raw " + meter_vectors())}"""
+dc vindex {len(points)} {len(points) + len(TRIM_POINTS) - 1} 1
+write trim.raw i(vlp) i(vln)"""
 
 
 def block_deck(header, netlist, vdd, trim=True):
     points = block_points()
-    return static_deck("model block runs", header, netlist, points + [TRIM_POINT],
+    return static_deck("model block runs", header, netlist, points + TRIM_POINTS,
                        benchrun.metered_steering(UNITS), block_control(points, trim))
 
 
@@ -309,8 +311,11 @@ def parameters(found, vdd):
 
 
 def trim_sequence(found):
-    """AFPS order from every unit's current at the 27 C trim."""
-    return afps.search(afps.unit_errors(unit_currents(found["trim"])))
+    """AFPS order from the steps of the 27 C natural-order sweep on the loads."""
+    levels = found["trim"]["i(vlp)"] - found["trim"]["i(vln)"]
+    if levels.size != len(TRIM_POINTS):
+        raise BenchError("trim sweep is incomplete")
+    return afps.search(afps.unit_errors(np.diff(levels[1::2])))
 
 
 def inside_codes(inside=INSIDE):

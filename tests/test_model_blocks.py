@@ -105,7 +105,10 @@ def test_block_points_hold_the_sentinels_cells_and_slopes():
         assert not any(points[index].on.any() for index in model_blocks.SLOPES[name])
     on = points[model_blocks.UNITS_ON].on
     assert np.all(on[:63]) and not np.any(on[63:])
-    assert not model_blocks.TRIM_POINT.held and np.count_nonzero(model_blocks.TRIM_POINT.on) == 63
+    trim = model_blocks.TRIM_POINTS
+    assert [point.held for point in trim] == [True, False] * 64
+    assert [int(np.count_nonzero(point.on[:63])) for point in trim[::2]] == list(range(64))
+    assert all(np.array_equal(point.on[:63], np.arange(63) < np.count_nonzero(point.on)) for point in trim)
 
 
 def held_run(cells, base_p=2e-9, base_n=1.0e-3, load=400.0, g_on=2e-3, g_off=1e-9, vdd=3.3):
@@ -147,17 +150,26 @@ def test_parameters_refuse_a_missing_unit_meter():
         model_blocks.parameters(run, 3.3)
 
 
-def test_trim_order_comes_from_the_meters():
+def trim_run(currents):
+    """A natural-order trim sweep, held then free, of known unit currents on 400 ohm loads."""
+    levels = np.concatenate([[0.0], np.cumsum(2 * currents)])
+    swept = np.repeat(levels, 2)
+    swept[0::2] += 1e-7       # the held points read another level, which must not count
+    return {"i(vlp)": 1e-3 + swept / 2, "i(vln)": 1e-3 - swept / 2}
+
+
+def test_trim_order_comes_from_the_free_steps():
     currents = 16e-6 * (1 + 0.01 * np.random.default_rng(11).standard_normal(63))
-    trim = {f"i(vdu{unit})": np.array([currents[unit]]) for unit in range(63)}
-    sequence = model_blocks.trim_sequence({"trim": trim})
+    sequence = model_blocks.trim_sequence({"trim": trim_run(currents)})
     assert sequence.order == afps.search(afps.unit_errors(currents)).order
+    with pytest.raises(BenchError, match="trim sweep"):
+        model_blocks.trim_sequence({"trim": {name: values[:-1] for name, values in trim_run(currents).items()}})
 
 
 def test_block_runs_give_parameters_order_and_sentinel(monkeypatch, tmp_path):
     cells = np.concatenate([np.full(63, 16e-6) * (1 + 1e-3 * np.cos(np.arange(63))), [1e-6, 2e-6, 4e-6, 8e-6]])
     found = held_run(cells)
-    found["trim"] = {f"i(vdu{unit})": np.array([cells[unit]]) for unit in range(63)}
+    found["trim"] = trim_run(cells[:63])
     monkeypatch.setattr(model_blocks.benchrun, "simulate", lambda *arguments, **options: found)
     parameters, sequence, sentinel = model_blocks.block_runs(tmp_path, "header.spice", "cells.spice", 3.3)
     np.testing.assert_allclose(parameters.cells, cells, rtol=1e-9)
@@ -321,5 +333,5 @@ def test_static_decks_expand_the_core_and_loads_in_one_order():
     assert instances(blocks) == instances(transfer) == ["xsteer", "xloadp", "xloadn"]
     assert "tarseq_steering_metered" in blocks and "tarseq_steering_metered" not in transfer
     points = len(model_blocks.block_points())
-    assert f"dc vindex 0 {points - 1} 1" in blocks and f"alter vindex dc={points}\nop" in blocks
-    assert "op" not in model_blocks.block_deck("header.spice", "cells.spice", 3.3, trim=False).split()
+    assert f"dc vindex 0 {points - 1} 1" in blocks and f"dc vindex {points} {points + 127} 1" in blocks
+    assert "write trim.raw" not in model_blocks.block_deck("header.spice", "cells.spice", 3.3, trim=False)
