@@ -474,8 +474,9 @@ and the tone's length).
      - The same rows, corners, samples and faults in at most half the CPU
        time and 0.7 of the wall time of the repairs' run on the same machine.
        The static decks hold the outputs while the cells switch and then
-       release them, the 27 C trim is one metered operating point, the
-       programmed sweep is DC points from the decoder's own T and B, settling
+       release them, the model's unit currents come from one metered
+       operating point, the programmed sweep is DC points from the decoder's
+       own T and B, settling
        comes from a replay of measured gate waveforms, the table check window
        of the code run has the analog clock stopped, and the own-command
        fault checks are short. Each change that can move a figure was
