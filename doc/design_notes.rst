@@ -420,9 +420,13 @@ The linearity bench as DC points
    corner, which the two other sentinels must match within 5e-5.
 
    The comparison below takes the figures before from the clean-clone
-   ``.ci/run`` of 2996017 and after from the bench run on the same header and
-   netlist, three at a time on this machine. The binding margins are those of slow_cold sample 4,
-   the worst sample: 2 % is 0.0077 LSB of INL and 0.0059 LSB of DNL.
+   ``.ci/run`` of 2996017 and after from that of df196d3. The binding margins
+   are those of slow_cold sample 4, the worst sample: 2 % is 0.0077 LSB of
+   INL and 0.0059 LSB of DNL. Over all 30 runs the largest moves were
+   0.0044 LSB of INL (slow_cold sample 7, 0.2258 to 0.2302) and 0.0003 LSB of
+   DNL. The AFPS ranks of all 30 runs, and of the nine model_agreement runs,
+   were the same as before.
+
 
    .. list-table::
       :header-rows: 1
@@ -485,15 +489,155 @@ The linearity bench as DC points
         - −0.0762
       * - simulation_cpu_s
         - 137.2
-        - 32.6
+        - 42.9
         - 155.4
-        - 40.6
+        - 47.9
         - 143.4
-        - 38.6
+        - 38.5
 
    The ranks, the worst DNL code and unit, the unit's corner and trim errors
    and sentinel_static_ua are unchanged at all three. The corner sentinel of the
    transient read 0.2 nA above the DC level, the tail that C3 describes.
+
+The model benches' block and transfer decks
+   The block deck of the model benches now holds the outputs at every point:
+   the sentinels, each LSB cell alone, the output slopes, and every unit on
+   OUTP, where the metered core reads the 63 unit currents. With the units
+   on OUTN the meters differed from the old per-cell steps by 4.8e-6; on
+   OUTP by 1.3e-7. The transfer deck keeps the plain core, so its sentinels
+   also show the metered core to be the same die (they agree within 6e-8),
+   and solves each of its 192 codes held and then released, in an order that
+   goes up one segment and down the next, so that a change of segment
+   switches one unit. At tt sample 1 on the schematics the transfer deck took
+   6,054 iterations against 19,795 for the same order without the holds, in
+   which 36 points fell back to gmin stepping.
+
+   In the two clean-clone runs the spectrum bench printed the same figures at
+   all nine runs. In model_agreement every move of inl_difference_lsb was
+   5e-6 LSB or less except at fast_hot sample 1, where it fell from 0.000381 to
+   0.000133 LSB, more than the 0.00019 LSB that 2 % of its margin to the
+   project's 0.01 LSB allows. The bench of 2996017, run again at that sample
+   with its static decks at reltol 1e-6, gave 0.000137 LSB at the same code
+   (800), so the earlier figure carried the old transfer sweep's solver error
+   at reltol 1e-4, and the new one is the better reading. model_rout_mohm
+   moved by up to 0.3 % (slow_cold sample 3, 59.75 to 59.56 MΩ), and the
+   bench took 8.2 CPU-minutes over its nine runs against 19.5.
+
+Settling from a replay of the gates
+   The settling run stepped the whole circuit by full scale at a 0.1 ns step
+   limit, 6,008 time points and about 9 CPU-minutes a corner. Settling now
+   comes from the steering core and loads replaying every cell's gate
+   waveforms, as in the dynamics bench, from a whole-circuit gate run at the
+   same corner (tarseq/gate_run.py, shared by both benches). The first replay
+   cut each edge at 6 ns and 1 mV, as the dynamics bench does, and lost the
+   output's kick when CK falls near 6.7 ns (0.38 LSB at tt in the whole
+   circuit). A cut at 9.5 ns kept it, but at fast_hot read 7.24 ns, because in
+   the dynamics bench's data pattern the data changes 5.2 ns after the on edge
+   and every master latch then kicks the gates by 0.63 LSB. The settling gate
+   run therefore holds the data after each kept edge (pattern 0, 0, 1, 1, 0,
+   edges 2 and 4) and keeps the waveforms from −0.5 to 9.5 ns within 0.1 mV.
+   The replay then shows a kick of 0.25 to 0.31 LSB against 0.37 to 0.42 in
+   the whole circuit. The clean-clone ``.ci/run`` of 2996017 (before) and of
+   df196d3 (after) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - before
+        - after
+        - move against 2 % of the margin
+      * - settle_ns, tt
+        - 4.4453
+        - 4.4426
+        - −0.0027 against 0.111 ns
+      * - settle_ns, slow_cold
+        - 5.2693
+        - 5.2566
+        - −0.0127 against 0.095 ns
+      * - settle_ns, fast_hot
+        - 3.8603
+        - 3.8468
+        - −0.0135 against 0.123 ns
+      * - rest_drift_lsb, tt, slow_cold, fast_hot
+        - 0.00005, 0.00007, 0.00006
+        - 0.00007, 0.00008, 0.00011
+        - no limit
+      * - lsb_mv, every corner
+        - 0.79988, 0.87031, 0.73480
+        - the same
+        - no limit
+
+   The gate run takes about 140 CPU-seconds and the replay 31 at tt, against
+   about 540 for the settling run.
+
+The table check window clocked the whole analog clock tree
+   In the code run the 13 CLK cycles after SLOAD rises took 1,619 of the run's
+   6,325 time points, because CLK also drives the clock block and the 67
+   retimers. The code is 0 throughout the window, so the drivers have nothing
+   to retime. The analog CLK now stands still in the window, and the decoder
+   is clocked there by a digital clock from the vector source, ORed with the
+   bridged analog clock (``d_or``, 5 ps, after a 5 ps bridge, so the
+   decoder's clock delay stays 10 ps). The window now takes 138 points and the
+   code run 4,876. In the two clean-clone runs the code errors (0), the
+   analog power (9.4764, 8.0220 and 11.3326 mW at tt, slow_cold and fast_hot,
+   within 0.0001 mW), the LSB and TABLE_OK stayed the same. The decoder's
+   power rose from 0.9550 to 0.9630 mW, and the power row from 10.4314 to
+   10.4394 mW (0.5 % of its margin), with the CRC-16's larger decoder, which
+   the function bench's synthesised netlist carries. The bench took 716 to
+   720 CPU-seconds a corner in the run of df196d3 against 1,207 to 1,258.
+
+The own-command checks took three minutes each
+   A planted fault on an own command runs the command once clean and once
+   with the fault. ``make model-agreement-check`` now compares the 64 MSB
+   codes and code 1023, which is enough to see a unit current that the model
+   does not keep: 25 CPU-seconds, with the faults at 0.1407 and 0.0842 LSB
+   against 0.01. ``make dynamics-check`` plays one cycle in 20 codes: about
+   75 CPU-seconds alone (104 with eight runs at once), with the clean residual
+   at −69.89 dBc, unit 31 drained into OUTP at −44.43 dBc and the model with
+   its units at the mean 11.61 dB below the transistors. ``make model-check``
+   takes 8 CPU-seconds and reads the cascode-gate fault at 0.8605 mA and
+   1.621 MΩ.
+
+The dynamics tone is fixed at 224 codes
+   The bench took the longest record whose pilot-estimated iterations fit
+   66,000, and 224 codes at 293.3 a code sat 0.4 % under it, so a small change
+   of the circuit would have moved the record and the residual figures with
+   it (design review C4). The record is now fixed at 224 codes and 11 cycles,
+   and the pilot, the record's own first 16 codes, only checks the estimate
+   against the line. Note that the estimate runs low: the tone itself took
+   82,335 iterations, 25 % more than 224 times the pilot's rate, and the
+   estimate now sits 0.56 % under the line (65,632), so the drawn core's extra
+   parasitics may well stop the bench there.
+
+The sign-off still takes 0.56 of its CPU time
+   Attempt 1 of the budget part's line. The clean-clone ``.ci/run`` of
+   df196d3 took 27.3 minutes and 123.7 CPU-minutes against 42.0 and 220.0
+   for 2996017, run one after the other on this 8-core machine: a wall ratio
+   of 0.650 against its line of 0.70, and a CPU ratio of 0.562 against 0.50,
+   13.7 CPU-minutes over. By bench the run spent 35.6 CPU-minutes on
+   function (the code run alone about 540 CPU-seconds a corner), 22.1 on
+   linearity, 13.8 on dynamics, 9.7 on spectrum, 8.2 on model_agreement and
+   30.8 on the rest of the configuration: the stress bench about 7 (2.4
+   minutes a corner), the decoder flow about 10, the decoder bench 1.3 a run
+   with two more runs for its faults, and the own-command fault checks
+   about 6.5. Leads that were measured but not taken in this attempt:
+
+   * The natural order's MSB levels from the metered unit currents in place
+     of the natural DC sweep: 42 % fewer iterations in the linearity sweep,
+     about 3.5 CPU-minutes over 30 runs, with the natural INL moving by up
+     to 3e-4 LSB at the three samples tried.
+   * The model's gate drive run at reltol 1e-3, as the whole-circuit gate
+     run: about 27 CPU-seconds a spectrum run today.
+   * The serial shift of the code run (about 870 of its 4,876 time points,
+     some 100 CPU-seconds a corner), which could be cut by fewer digital
+     events a bit or by shifting the frame inside the co-simulation.
+   * A shorter dynamics-check tone, and a gate run of four CLK cycles for the
+     settling replay.
+
+   Together these come to about 10 CPU-minutes, still short of the line, so
+   the next attempt also needs the stress bench, the decoder flow or the
+   decoder bench.
 
 Real-number model
 -----------------

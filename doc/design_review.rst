@@ -414,8 +414,8 @@ Rows without a planted fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A planted fault reruns its row at every corner and sample. The rows below sit
-on the function and linearity benches, where a rerun would cost 40 to 55
-CPU-minutes, so they have none. This is what shows each can fail.
+on the function and linearity benches, where a rerun cost 36 and 22
+CPU-minutes in the clean-clone run of df196d3, so they have none. This is what shows each can fail.
 
 .. list-table::
    :header-rows: 1
@@ -429,13 +429,14 @@ CPU-minutes, so they have none. This is what shows each can fail.
        the edge, the worse of two steps, and a record that never settles,
        which fails. No short run
        shows a slow circuit failing the row. The dynamics bench times the
-       same full-scale steps on the steering core (4.44 ns against the
-       function bench's 4.45 ns at tt), so a slower core would show there too,
-       but it has no row on them.
+       same full-scale steps on the steering core (4.44 and 4.45 ns at tt),
+       and the function bench now takes its settling from the same kind of
+       replay, so a slower core would show in both.
    * - power
      - None. The power comes from the supply currents of the code run and
        OpenSTA's figure for the decoder, and no short run or test drives it
-       past 12 mW. A fault would need the 55 CPU-minute code run.
+       past 12 mW. A fault would need the code runs, about 27 CPU-minutes
+       at the three corners.
    * - inl, dnl
      - tests/test_measure.py and tests/test_linearity.py hold the measurement
        and the DNL breakdown to known answers (one unit 0.30 µA high switched
@@ -445,7 +446,7 @@ CPU-minutes, so they have none. This is what shows each can fail.
    * - function_typical, function
      - None beyond the rank_compare fault, which fails the decoder bench.
        The switch_drain fault would give code errors, but a rerun of the
-       function bench costs 55 CPU-minutes.
+       function bench costs about 36 CPU-minutes.
 
 Review of the repairs and dynamics
 ----------------------------------

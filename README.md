@@ -21,10 +21,9 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit e2e0c1a with an empty HOME,
+The figures come from `.ci/run` on a clean clone of commit df196d3 with an empty HOME,
 where both configurations ended SIGNOFF PASS, with every row met and every planted fault
-caught (9 of 9 in signoff/tarseq.toml). The `.ci/run` of commit 7ed85fe, whose circuits and
-benches are the same, gave the same table of values. It uses the kit's PSP models at the three locked
+caught (9 of 9 in signoff/tarseq.toml). The run uses the kit's PSP models at the three locked
 corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
 passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The MSB source array is simulated
 from its extracted layout (capacitance only) in every bench. The other blocks are
@@ -37,8 +36,8 @@ mismatch sample 1.
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
 | Code errors of the whole circuit (function_typical, function) | 0 | 0 | 0 | 0 | extracted array, other blocks schematic |
-| Settling of a full-scale step to 0.5 LSB, ns | ≤ 10 | 4.45 | 5.27 | 3.86 | extracted array, other blocks schematic |
-| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.43 (9.48 + 0.96) | 8.98 | 12.29 | extracted array, other blocks schematic |
+| Settling of a full-scale step to 0.5 LSB, ns | ≤ 10 | 4.44 | 5.26 | 3.85 | extracted array, steering core replaying the whole circuit's gate waveforms |
+| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.44 (9.48 + 0.96) | 8.99 | 12.30 | extracted array, other blocks schematic |
 | INL after programming, LSB | ≤ 0.75 | 0.333 | 0.366 | 0.283 | extracted array, other blocks schematic |
 | DNL after programming, LSB | ≤ 0.75 | 0.410 | 0.455 | 0.343 | extracted array, other blocks schematic |
 | INL in the natural order, LSB (printed beside) | none | 0.684 | 0.755 | 0.578 | extracted array, other blocks schematic |
@@ -48,13 +47,13 @@ mismatch sample 1.
 | Largest settled lv terminal voltage, V (lv_settled) | ≤ 1.32 | 1.20 | 1.08 | 1.32 | schematic (driver, clock block) |
 | Largest instantaneous lv terminal voltage, V (lv_peak) | ≤ 1.6 | 1.239 | 1.144 | 1.345 | schematic (driver, clock block) |
 | Largest settled hv terminal voltage, V (hv_settled) | ≤ 3.6 | 3.3 | 3.0 | 3.6 | schematic (driver, clock block) |
-| Model INL against the transistors' INL, code by code, LSB (model_agreement, 3 samples) | ≤ 0.2 | 0.000375 | 0.000771 | 0.000381 | model against extracted array, other blocks schematic |
-| The same, held to the project's limit (model_agreement_project) | ≤ 0.01 | 0.000375 | 0.000771 | 0.000381 | as above |
+| Model INL against the transistors' INL, code by code, LSB (model_agreement, 3 samples) | ≤ 0.2 | 0.000376 | 0.000773 | 0.000339 | model against extracted array, other blocks schematic |
+| The same, held to the project's limit (model_agreement_project) | ≤ 0.01 | 0.000376 | 0.000773 | 0.000339 | as above |
 | SFDR, 4.86 MHz tone at 100 MS/s, dBc (sfdr, stretch, 3 samples) | ≥ 62 | 82.21 | 81.53 | 82.18 | model |
 | Residual spur of a 4.91 MHz tone on transistors, dBc (dynamics_residual_spur, sample 1) | ≤ −62 | −84.05 | | | extracted array, steering core replaying the whole circuit's gate waveforms |
 | Model's residual spur less the transistors', same codes, dB (dynamics_model_residual) | ≥ −3 | −0.51 | | | model against the row above |
 | Decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and model in Icarus |
-| Decoder setup and hold slack at its slow and fast corners, 5 % derate, ns | ≥ 0 | 1.205, 0.060 | | | routed decoder, OpenSTA |
+| Decoder setup and hold slack at its slow and fast corners, 5 % derate, ns | ≥ 0 | 1.489, 0.061 | | | routed decoder, OpenSTA |
 | Decoder routing violations | 0 | 0 | | | routed decoder |
 
 The three stress rows, the unit_error row, model_agreement_project and the two dynamics rows
@@ -68,7 +67,7 @@ drawn array's ports only:
 | Drop on the drawn array's AVSS return, mV | 0.090 | 0.090 | 0.090 |
 
 The power row is set at the typical corner only. At fast_hot the same activity draws
-12.29 mW, which no row judges. The decoder's 0.96 mW is OpenSTA's figure with the typical
+12.30 mW, which no row judges. The decoder's 0.963 mW is OpenSTA's figure with the typical
 Liberty at every corner. At fast_hot the lv devices see 1.32 V settled, exactly DVDD, and
 are above 1.32 V for 13.5 ns in all of the stress bench's 30 ns window (lv_time_above_ns),
 mostly by a few millivolts of coupling on nodes at DVDD, and at most 1.345 V. The stress
@@ -112,16 +111,19 @@ levels, has its largest spur at −84.05 dBc of the tone (17.9 MHz), and the mod
 −84.57 dBc. Planted faults show that both residual rows can fail, and the sign-off caught
 both: unit 31's OUTN switch wired to OUTP (tests/faults/switch_drain.patch) and the model
 with every unit at the mean (tests/faults/model_units_mean.patch). In runs of `make
-dynamics-check` on copies of the working tree made shortly before commit e2e0c1a, the first
-read −43.6 dBc in the short tone, against −71.4 dBc without a fault, and the second put the
-model's residual 10.9 dB below the transistors'.
+dynamics-check` on copies of the tree of commit df196d3, the first read −44.43 dBc in the
+short tone, against −69.89 dBc without a fault, and the second put the model's residual
+11.61 dB below the transistors'.
 
 The decoder is routed by the kit's OpenROAD flow (flow/tarseq_decoder, `make decoder-flow`)
-on a die of 495 µm × 495 µm at 40 % utilisation, 4,607 cells after the flow's synthesis, and timed
+on a die of 495 µm × 495 µm at 40 % utilisation, 5,055 cells after the flow's synthesis, and timed
 with OpenSTA on the routed database, one corner's Liberty at a time
-(slow_1p08V_125C and fast_1p32V_m40C). In the run of e2e0c1a the worst setup check is the
-recovery of a T flop's reset, released by the reset synchroniser, at the slow corner, and
-the worst hold check the removal of an active-table flop's reset at the fast corner. Two limits of this timing are known. Both corners use the flow's one nominal RC
+(slow_1p08V_125C and fast_1p32V_m40C). In the run of df196d3 the setup slack is 1.489 ns
+at the slow corner and the hold slack 0.0605 ns at the fast corner. The flow's own final
+report of that run lists the recovery of a T flop's reset, released by the reset
+synchroniser, as its worst setup-side check and the CODE input into its register as its
+worst hold check. The CRC-16 grew the decoder from 4,607 cells, and the hold slack was
+0.0604 ns before it, since the new logic is not on that path. Two limits of this timing are known. Both corners use the flow's one nominal RC
 extraction, and the Liberty comes from the kit while the cell LEF and GDS are the flow's
 own platform copies, one kit revision older.
 
@@ -370,37 +372,54 @@ CLK cycles later SDO shows the first bit of its frame, and each rising SCLK edge
 
 ## CPU time
 
-Each ngspice run uses one thread. The `.ci/run` of commit 7ed85fe on this 8-core machine
-took 49.7 minutes and 272.6 CPU-minutes (user and system time of all its processes, builds
-and tests included). signoff/tarseq.toml took 48.5 minutes and 268.5 CPU-minutes, and
-signoff/msb_sources.toml 38 seconds and 3.5 CPU-minutes. The run of e2e0c1a took 48.2 and
-257.1. Both are over the project's line of 30 minutes on 8 cores and 160 CPU-minutes, which
-keeps a 2-core machine inside CI's 120 minutes, so the line stands on the pending list.
+Each ngspice run uses one thread. CI time is kept as a ratio on one machine, because
+machines here differ by up to two times in speed. The two clean-clone `.ci/run` below ran on
+this 8-core machine one after the other, each with an empty HOME and nothing else loading
+the machine, and were timed with `/usr/bin/time` (user and system time of every process,
+builds and tests included).
 
-This machine runs the same benches about twice as slowly as the one that measured the last
-run inside the line (133.5 CPU-minutes for commit fa0d48a). The linearity bench of commit
-5394174, run here alone at tt without mismatch, took 186.9 CPU-seconds, and that of e2e0c1a
-187.7, where the loaded CI run of fa0d48a took 65 to 125 s a run. Of the new work, the
-dynamics bench took 14.1 CPU-minutes, and the four faults on own commands take 2.8 to 3.7
-CPU-minutes each when run alone.
+| Run | Wall | CPU | signoff/tarseq.toml | signoff/msb_sources.toml |
+|---|---|---|---|---|
+| 2996017, before the cut | 42.0 min | 220.0 CPU-min | 40.5 min, 216.2 CPU-min | 0.6 min, 3.0 CPU-min |
+| df196d3 | 27.3 min | 123.7 CPU-min | 26.0 min, 120.2 CPU-min | 0.5 min, 2.7 CPU-min |
+| Ratio, df196d3 to 2996017 | 0.650 | 0.562 | | |
+
+The wall ratio holds its line of 0.70, and the CPU ratio misses its line of 0.50 by
+13.7 CPU-minutes, so the ci-budget row stays on the pending list with these figures. On a
+2-core machine of this speed 123.7 CPU-minutes are about 62 minutes on each core, inside
+CI's 120 minutes, but the drawn steering core and the modes add benches to the same
+budget.
 
 The command benches print their own simulation CPU time (simulation_cpu_s, ngspice and
-Icarus). In the run of 7ed85fe:
+Icarus), summed here over each bench's runs. The rest of signoff/tarseq.toml is taken by
+difference from the configuration's time.
 
-| Bench | Runs | Each | Sum | Budget |
+| Bench | Runs | 2996017 | df196d3 | What changed |
 |---|---|---|---|---|
-| function (code run, settling run) | 3 | 1,490 to 1,537 s | 75.3 CPU-min | 60 CPU-min |
-| linearity (static deck, corner deck) | 30 | 149 to 218 s, 178 s mean | 89.2 CPU-min | 40 CPU-min |
-| model_agreement (block deck, transistor deck, model) | 9 | 109 to 233 s, 175 s mean | 26.3 CPU-min | 30 CPU-min with spectrum |
-| spectrum (block deck, gate drive run, dynamic block run, model) | 9 | 89 to 139 s, 106 s mean | 16.0 CPU-min | |
-| dynamics (gate run, block runs, steps, pilot, tone, model) | 1 | 844 s | 14.1 CPU-min | 20 CPU-min |
-| the rest of signoff/tarseq.toml (full_scale, output_resistance, stress, decoder bench, decoder flow, nine faults), by difference | | | about 48 CPU-min | |
+| linearity | 30 | 72.7 CPU-min | 22.1 CPU-min | DC points held then released, the programmed sweep as DC points from the decoder's T and B |
+| function | 3 | 61.9 CPU-min | 35.6 CPU-min | settling from a replay of measured gate waveforms, the check window with CLK stopped |
+| model_agreement | 9 | 19.5 CPU-min | 8.2 CPU-min | DC points held then released, unit currents from a metered operating point |
+| spectrum | 9 | 13.3 CPU-min | 9.7 CPU-min | the same block deck |
+| dynamics | 1 | 11.7 CPU-min | 13.8 CPU-min | none in its runs (the same iteration counts); a busier machine |
+| the rest of signoff/tarseq.toml (full_scale, output_resistance, stress, decoder bench, decoder flow, extraction, nine faults), by difference | | 37.1 CPU-min | 30.8 CPU-min | shorter own-command checks |
 
-In both runs signoff started the benches in the order of the rows that need them, the locked
-rows first, so the dynamics bench started 26.6 minutes into the run of 7ed85fe, once every
-other bench had started, and its 14 minutes set the end of the spec check (40.8 minutes).
-The faults took 7.7 minutes after it. Four of the nine faults run own commands (`make
-model-agreement-check` twice, `make dynamics-check` twice).
+In the run of df196d3 the decoder flow took 7.5 minutes of wall time and the stress bench
+2.3 to 2.5 minutes a corner, each run alone on a core. The faults took 182 s of wall time,
+against 337 s.
+
+signoff starts the benches in the order of the rows that need them, the locked rows first,
+so the dynamics bench starts once every other run has started. The critical path of the run
+of df196d3 was:
+
+| Step | From | To |
+|---|---|---|
+| Install, builds, tests and signoff/msb_sources.toml | 0 min | 1.3 min |
+| signoff/tarseq.toml up to the start of the dynamics bench | 1.3 min | 10.3 min |
+| The dynamics bench, alone for about its last 7 minutes | 10.3 min | 24.3 min |
+| The nine faults | 24.3 min | 27.3 min |
+
+In the run of 2996017 the dynamics bench started 24.0 minutes into the configuration and
+took 11.8 minutes, and the faults took 5.6 minutes after it.
 
 The function bench's code run takes most of its time, because the clock tree and all 67
 retimers switch on every edge. It now sets ngspice's trtol back to 7 (`set xtrtol=7`, since
