@@ -494,11 +494,13 @@ and the tone's length).
        table load and tarseq-afps.
      - Decoder bench cases after a good load, each checked over all codes
        and by read-back: ranks 4 and 20 exchanged between units 10 and 31,
-       two bit errors 63 bits apart, the first and the last pad bit set;
+       two bit errors 63 bits apart (a CRC bit and a rank bit, which the
+       permutation check rejects too), the first and the last pad bit set;
        short reloads of 1, 6 and 120 bits and a frame cut by RST_N rebuilt
-       for the new frame. tests/test_afps.py checks every error of up to
-       three bits, every burst of up to 16 bits and every exchange of two
-       ranks. Faults rank_compare and frame_count
+       for the new frame. tests/test_afps.py checks that the CRC alone
+       catches every two-bit error 63 bits apart, every error of up to three
+       bits, every burst of up to 16 bits and every exchange of two ranks.
+       Faults rank_compare and frame_count
    * - C3
      - The linearity corner deck had a 28 ns tail after its jump from code
        1008 to code 1, because its ideal gates crossed at mid-rail.
