@@ -634,10 +634,16 @@ The sign-off still takes 0.56 of its CPU time
      events a bit or by shifting the frame inside the co-simulation.
    * A shorter dynamics-check tone, and a gate run of four CLK cycles for the
      settling replay.
+   * The stress bench at reltol 1e-3: at fast_hot, run alone on the deck of
+     the run of df196d3, it took 85 s against 145 s (4,070 Newton iterations
+     against 7,190), with lv_settled_v and hv_settled_v the same, lv_peak_v
+     1.3460 against 1.3448 V (1.2 mV, against the 5.1 mV that 2 % of its
+     margin allows), lv_time_above_ns 13.98 against 13.51 and
+     shift_margin_ns 2.376 against 2.38. The other two corners were not run.
 
-   Together these come to about 10 CPU-minutes, still short of the line, so
-   the next attempt also needs the stress bench, the decoder flow or the
-   decoder bench.
+   Together these come to about 13 CPU-minutes, at the line itself, so the
+   next attempt also needs the decoder flow, the decoder bench or the serial
+   shift inside the co-simulation to leave a margin.
 
 Real-number model
 -----------------
