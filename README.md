@@ -23,7 +23,9 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 
 The figures come from `.ci/run` on a clean clone of commit df196d3 with an empty HOME,
 where both configurations ended SIGNOFF PASS, with every row met and every planted fault
-caught (9 of 9 in signoff/tarseq.toml). The run uses the kit's PSP models at the three locked
+caught (9 of 9 in signoff/tarseq.toml). The commits after df196d3 change only this README,
+the documents in doc/ and the text of the ci-budget row on the pending list. The run uses
+the kit's PSP models at the three locked
 corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
 passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The MSB source array is simulated
 from its extracted layout (capacitance only) in every bench. The other blocks are
