@@ -31,7 +31,7 @@ PROGRAMMED = [16 * step for step in range(UNITS, -1, -1)] + list(range(1, 16))
 
 def natural_states(code):
     """Cells on at a code in the natural order: unit u from code 16 (u + 1), LSB cell b on bit b."""
-    return [code >> 4 > unit for unit in range(UNITS)] + [bool(code >> bit & 1) for bit in range(LSB_BITS)]
+    return list(model_blocks.code_cells(code, range(1, UNITS + 1)))
 
 
 def decoder_states(folder, ranks, codes, minutes=5):
@@ -70,12 +70,7 @@ def parse_states(text, codes):
 
 def point_sources(states, held):
     """Gate sources of every cell and the output holds, set by the sweep index v(index)."""
-    lines = []
-    for cell in range(UNITS + LSB_BITS):
-        positive, negative = (f"swp{cell}", f"swn{cell}") if cell < UNITS else (f"swpl{cell - UNITS}", f"swnl{cell - UNITS}")
-        lines.append(benchrun.wrap(f"bg{positive} {positive} 0 v = ({model_blocks.index_condition(states[:, cell])}) "
-                                   f"? v(avdd) : 0"))
-        lines.append(f"bg{negative} {negative} 0 v = v(avdd) - v({positive})")
+    lines = model_blocks.gate_sources(states)
     hold = model_blocks.index_condition(held)
     for output in ("outp", "outn"):
         lines.append(benchrun.wrap(f"bh{output} {output} hold i = v({output}, hold) * (({hold}) ? "
@@ -116,7 +111,7 @@ rusage all
 def unit_control(points, temp, vdd):
     """The natural order on the loads at the 27 C trim, then every unit current at the
     corner with all units on OUTP."""
-    meters = benchrun.wrap("write units.raw " + " ".join(f"i(vdu{unit})" for unit in range(UNITS)))
+    meters = benchrun.wrap("write units.raw " + model_blocks.meter_vectors())
     return f"""* trim measurement at 27 C and nominal supplies
 option temp={TRIM['temp']}
 alter vavdd dc={TRIM['vdd']}

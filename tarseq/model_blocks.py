@@ -136,17 +136,23 @@ def index_levels(values):
     return "pwl(v(index), " + ", ".join(f"{index}, {value:g}" for index, value in enumerate(values)) + ")"
 
 
+def gate_sources(states):
+    """SWP and SWN sources of every cell at the driver's static levels, from its state at
+    each sweep index: states has a row an index and a column a cell."""
+    lines = []
+    for cell in range(CELLS):
+        positive, negative = gates.port_names(cell)
+        lines.append(benchrun.wrap(f"bg{positive} {positive} 0 v = ({index_condition(states[:, cell])}) ? v(avdd) : 0"))
+        lines.append(f"bg{negative} {negative} 0 v = v(avdd) - v({positive})")
+    return lines
+
+
 def point_sources(points):
     """Gate, hold and hold-level sources that set every point at its sweep index."""
     states = np.array([point.on for point in points], dtype=bool)
     held = [point.held for point in points]
     shifts = np.array([point.shift for point in points], dtype=float)
-    lines = []
-    for cell in range(CELLS):
-        name = f"{cell}" if cell < UNITS else f"l{cell - UNITS}"
-        positive, negative = f"swp{name}", f"swn{name}"
-        lines.append(benchrun.wrap(f"bg{positive} {positive} 0 v = ({index_condition(states[:, cell])}) ? v(avdd) : 0"))
-        lines.append(f"bg{negative} {negative} 0 v = v(avdd) - v({positive})")
+    lines = gate_sources(states)
     hold = index_condition(held)
     for side, output in enumerate("pn"):
         lines.append(benchrun.wrap(f"bh{output} out{output}_j hold{output} i = v(out{output}_j, hold{output}) * "
@@ -335,7 +341,7 @@ def transfer_order(codes):
 
 def code_cells(code, ranks):
     """Cells on at a code of the programmed order: a unit from its rank, LSB cell b on bit b."""
-    return np.array([code >> 4 >= rank for rank in ranks] + [bool(code >> bit & 1) for bit in range(LSB_BITS)])
+    return gates.cell_states([code], ranks)[0]
 
 
 def transfer_points(ranks, order):
