@@ -380,20 +380,30 @@ module decoder_tb;
     // edge and reaches T and B on the falling edge after that. The model's
     // levels follow T and B at once. With g_on and g_off at 0 they are exact
     // sums, and every code whose level is off counts as a failure.
+    // The units and the current of each of the 64 MSB values are worked out
+    // once a sweep, from the expected table, and each code takes its own.
     task automatic check_all_codes(input string what);
         int bad = 0;
         real switched, error_p, error_n;
+        logic [62:0] units_at [64];
+        real msb_current [64];
+        for (int msb = 0; msb < 64; msb++) begin
+            units_at[msb] = expected_units(expected_table, {6'(msb), 4'b0000});
+            msb_current[msb] = switched_current(expected_table, {6'(msb), 4'b0000});
+        end
         @(negedge clk);
         for (int value = 0; value < 1024; value++) begin
             #1 code = 10'(value);
             @(negedge clk);
             #1;
-            if (t !== expected_units(expected_table, code) || b !== code[3:0]) begin
+            if (t !== units_at[code[9:4]] || b !== code[3:0]) begin
                 if (bad == 0)
                     fail($sformatf("%s: code %0d gives t=%h b=%h", what, value, t, b));
                 bad++;
             end
-            switched = switched_current(expected_table, code);
+            switched = msb_current[code[9:4]];
+            for (int k = 0; k < 4; k++)
+                if (code[k]) switched += cell_current[UNITS + k];
             error_p = ioutp - (base_p + switched);
             error_n = ioutn - (base_n - switched);
             if (magnitude(error_p) > 1e-12 || magnitude(error_n) > 1e-12)
