@@ -1,10 +1,12 @@
 """Linearity command bench: the 27 C trim, AFPS, then the natural and programmed transfers
-at the corner, all as DC points of one deck.
+at the corner, all from DC points of one deck.
 
 Each die is measured on itself at test, so the trim keeps the corner's process and the
 sample's mismatch and changes only the temperature and supplies. The decoder takes the
 table through its serial port in Icarus, reads it back, and gives its T and B outputs at
-each code of the programmed sweep, which the deck then applies as DC points.
+each code of the programmed sweep, which the deck then applies as DC points. The natural
+order's MSB levels are the sums of the units' currents metered at the corner, and its
+LSB steps are the programmed sweep's.
 """
 
 import os
@@ -23,8 +25,8 @@ TRIM = {"temp": 27, "vdd": 3.3}
 SENTINEL_TOLERANCE = 5e-5   # of the unit current; the same die repeats within 1e-5, another differs by about 1 %
 STATES_BUILD = ROOT / "build" / "model" / "decoder_states.vvp"
 
-# Natural order up, then the programmed order down from full scale and the LSB codes,
-# so that each point switches one unit or a few LSB cells
+# The natural order of the 27 C trim, and the programmed order down from full scale and
+# the LSB codes, so that each point switches one unit or a few LSB cells
 NATURAL = [16 * step for step in range(UNITS + 1)]
 PROGRAMMED = [16 * step for step in range(UNITS, -1, -1)] + list(range(1, 16))
 
@@ -208,38 +210,35 @@ def main():
         (folder / "ranks.txt").write_text("".join(f"{rank}\n" for rank in sequence.ranks))
 
         programmed = decoder_states(folder, sequence.ranks, PROGRAMMED)
-        states = np.concatenate([natural, programmed])
-        points, held = held_then_free(states)
-        raw = benchrun.simulate(folder, "sweep", deck("linearity sweeps", header, netlist, points, held,
+        points, held = held_then_free(programmed)
+        raw = benchrun.simulate(folder, "sweep", deck("linearity sweep", header, netlist, points, held,
                                                       sweep_control(len(points))), minutes=20)
         levels = output(raw)
         if levels.size != len(points):
             raise BenchError("the sweep is incomplete")
-        levels = levels[~held]
-        natural_levels = levels[:len(NATURAL)]
-        found = dict(zip(PROGRAMMED, levels[len(NATURAL):]))
+        found = dict(zip(PROGRAMMED, levels[~held]))
 
-        # Below code 16 no unit is on, so the programmed LSB steps are the natural ones.
-        # They are taken on the natural sweep's code 0, which the sweep reached by
-        # another path (within 1e-5 LSB).
-        if any(list(states[len(NATURAL) + PROGRAMMED.index(code)]) != natural_states(code) for code in range(16)):
+        # Below code 16 no unit is on, so the natural LSB steps are the programmed ones.
+        # A unit moves its current from OUTN to OUTP, so it steps the differential output
+        # by twice its metered current. The meters hold the outputs at one level, which
+        # leaves out the output resistance's share of a step (about 3e-4 LSB of INL).
+        if any(list(programmed[PROGRAMMED.index(code)]) != natural_states(code) for code in range(16)):
             raise BenchError("the decoder turns a unit on below code 16")
-        natural_lsb = [found[code] - found[0] + natural_levels[0] for code in range(16)]
+        natural_levels = found[0] + np.concatenate([[0.0], np.cumsum(2 * corner_units)])
+        natural_lsb = [found[code] for code in range(16)]
         inl_natural, dnl_natural = measure.inl_dnl(measure.segmented_transfer(natural_levels, natural_lsb))
         inl, dnl = measure.inl_dnl(transfer(found))
-        parts = dnl_parts(dnl, trim, np.diff(natural_levels), sequence.order)
+        parts = dnl_parts(dnl, trim, 2 * corner_units, sequence.order)
         write_curves(folder / "curves.csv", inl_natural, dnl_natural, inl, dnl)
 
-        # The rank-1 unit alone is on at code 16: its step in the sweeps and twice its
-        # metered current at the corner, since the differential output moves by both sides
+        # The rank-1 unit alone is on at code 16: its step in the programmed sweep and
+        # twice its metered current at the corner, from the deck's other run
         first = sequence.order[0]
-        sentinel_static = natural_levels[first + 1] - natural_levels[first]
         sentinel_corner = found[16] - found[0]
         sentinel_metered = 2 * corner_units[first]
-        for name, value in (("the natural sweep", sentinel_static), ("the metered unit run", sentinel_metered)):
-            if abs(sentinel_corner / value - 1) > SENTINEL_TOLERANCE:
-                raise BenchError(f"unit {first} carries {value * 1e6:.4f} uA in {name} and "
-                                 f"{sentinel_corner * 1e6:.4f} uA in the programmed sweep")
+        if abs(sentinel_corner / sentinel_metered - 1) > SENTINEL_TOLERANCE:
+            raise BenchError(f"unit {first} carries {sentinel_metered * 1e6:.4f} uA in the metered unit run and "
+                             f"{sentinel_corner * 1e6:.4f} uA in the programmed sweep")
     except (KeyError, ValueError, BenchError, afps.AfpsError, measure.MeasureError, rawfile.RawError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"linearity: {error}", file=sys.stderr)
@@ -251,7 +250,6 @@ def main():
         "inl_natural_lsb": f"{np.max(np.abs(inl_natural)):.4f}",
         "trim_unit_dnl_lsb": f"{sequence.dnl:.4f}",
         "trim_predicted_msb_inl_lsb": f"{sequence.inl_max:.4f}",
-        "sentinel_static_ua": f"{sentinel_static * 1e6:.5f}",
         "sentinel_corner_ua": f"{sentinel_corner * 1e6:.5f}",
         "sentinel_metered_ua": f"{sentinel_metered * 1e6:.5f}",
         "table_ok": 1,
