@@ -25,6 +25,53 @@ def context():
         raise BenchError(f"{error} is not set") from None
 
 
+def without_idle(folder, header, netlist):
+    """The netlist less its idle devices (active_netlist) where the header draws no
+    mismatch, else the netlist itself.
+
+    A mismatch sample draws every device's parameters in the order in which the netlist
+    expands, so a device left out would shift every later draw and make another die."""
+    if draws_mismatch(Path(header)):
+        return netlist
+    return str(active_netlist(Path(netlist), folder / "cells_active.spice"))
+
+
+def draws_mismatch(header):
+    """Whether the header takes a mismatch library of the kit."""
+    return any(line.lower().startswith(".lib") and "mismatch" in line.lower()
+               for line in header.read_text().splitlines())
+
+
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def idle(words):
+    """A kit MOS instance whose drain, gate, source and bulk are one net."""
+    return (len(words) > 5 and words[0][0] in "xX" and words[5].lower() in KIT_MOS
+            and len({node.lower() for node in words[1:5]}) == 1)
+
+
+def active_netlist(source, target):
+    """The netlist less every kit MOS device whose four terminals are one net.
+
+    Such a device, a dummy of the drawn array with every terminal on AVSS, carries no
+    current and no charge that changes, so it adds nothing to any node's equation, but
+    PSP still evaluates it at every Newton iteration: the 72 dummies are an eighth of the
+    steering core's devices. Every other line is kept as it is."""
+    lines, dropped, skipping = [], 0, False
+    for line in source.read_text().splitlines():
+        if line.startswith("+") and skipping:
+            continue
+        skipping = idle(line.split())
+        if skipping:
+            dropped += 1
+            continue
+        lines.append(line)
+    target.write_text(f"* Written by tarseq.benchrun.active_netlist from {source}: {dropped} MOS devices whose\n"
+                      f"* four terminals are one net are left out.\n" + "\n".join(lines) + "\n")
+    return target
+
+
 def decoder(folder, build_name, plusargs=()):
     """The decoder's subcircuits, running the built file linked into the run folder.
 

@@ -26,8 +26,9 @@ CELL_NODES = [f"v(xcore.swp{unit})" for unit in range(UNITS)] + [f"v(xcore.swpl{
 # put: T and B changing 5.2 ns after an edge flip every master latch and kick the gates
 # harder than the CK fall alone. The CK fall still kicks the gates by about 2 mV and the
 # output by up to 0.4 LSB near 7 ns after the edge, so the waveforms run on to 9.5 ns and
-# keep 0.1 mV, where the dynamics bench stops at 6 ns and keeps 1 mV.
-SETTLING_GATES = gate_run.Setup(pattern=(0, 0, 1, 1, 0), taken=(2, 4), window=(-0.5, 9.5), tolerance=1e-4)
+# keep 0.1 mV, where the dynamics bench stops at 6 ns and keeps 1 mV. The on edge is the
+# second CLK rise, the first after a CLK fall.
+SETTLING_GATES = gate_run.Setup(pattern=(0, 1, 1, 0), taken=(1, 3), window=(-0.5, 9.5), tolerance=1e-4)
 
 
 class PowerError(RuntimeError):
@@ -152,6 +153,7 @@ def settling_run(folder, plan, header, netlist, dvdd):
 def main():
     try:
         folder, header, netlist = benchrun.context()
+        netlist = benchrun.without_idle(folder, header, netlist)
         vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
 
         plan = function_plan.build()

@@ -34,7 +34,8 @@ def unit_on(code, rank):
 @dataclass
 class Plan:
     clk_rises: list = field(default_factory=list)       # ns, analog CLK
-    window_rises: list = field(default_factory=list)    # ns, the decoder's clock alone
+    reset_rises: list = field(default_factory=list)     # ns, the decoder's clock alone after reset
+    window_rises: list = field(default_factory=list)    # ns, the decoder's clock alone in the table check
     code_changes: list = field(default_factory=list)    # (ns, code)
     rst_release: float = 2.0
     sdi: list = field(default_factory=list)             # (ns, bit)
@@ -47,9 +48,12 @@ class Plan:
 
 
 def _reset(plan, cycles):
+    """Clock cycles after reset: the first on CLK, which sets every driver's latches from
+    the decoder's zero outputs, the others on the decoder's clock alone, which releases
+    its reset synchroniser. The drivers then have nothing to retime until the codes."""
     time = 5.0
-    for _ in range(cycles):
-        plan.clk_rises.append(time)
+    for cycle in range(cycles):
+        (plan.reset_rises if cycle else plan.clk_rises).append(time)
         time += PERIOD
     return time
 
@@ -57,13 +61,15 @@ def _reset(plan, cycles):
 def build():
     plan = Plan()
 
-    # Reset, then four CLK cycles before the first SCLK edge
+    # Reset, then four clock cycles before the first SCLK edge
     time = _reset(plan, 4)
 
-    # Serial load with CLK stopped
-    for bit in serial_bits(ranks()):
-        plan.sdi.append((time, bit))
-        plan.sclk_rises.append(time + SCLK_PERIOD / 2 - 0.5)
+    # Serial load with CLK stopped. Every digital event is a time point of the whole
+    # circuit, so each bit is set at the SCLK fall before its rise.
+    for index, bit in enumerate(serial_bits(ranks())):
+        rise = time + SCLK_PERIOD / 2 - 0.5
+        plan.sdi.append((rise - SCLK_PERIOD / 2 if index else time, bit))
+        plan.sclk_rises.append(rise)
         time += SCLK_PERIOD
     plan.sload_rise = time + 5.0
     time = plan.sload_rise + 5.0
@@ -140,7 +146,7 @@ def vectors(plan):
     def change(time, pin, bit):
         events.setdefault(round(time, 4), {})[pin] = bit
     change(plan.rst_release, "rst_n", 1)
-    for rise in plan.window_rises:
+    for rise in plan.reset_rises + plan.window_rises:
         change(rise, "clk", 1)
         change(rise + PERIOD / 2, "clk", 0)
     for time, bit in plan.sdi:

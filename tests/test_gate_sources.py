@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from tarseq import gate_run, gates
+from tarseq import function_bench, gate_run, gates
 from tarseq.benchrun import BenchError
 
 STEP = 0.02    # ns, sample step of the made-up gate run
@@ -63,7 +63,7 @@ def gate_record(setup=gate_run.DYNAMICS, stuck=None):
     return raw
 
 
-HELD = gate_run.Setup(pattern=(0, 0, 1, 1, 0), taken=(2, 4), window=(-0.5, 9.5), tolerance=1e-4)
+HELD = function_bench.SETTLING_GATES
 
 
 @pytest.mark.parametrize("setup", [gate_run.DYNAMICS, HELD])
@@ -89,7 +89,7 @@ def test_gate_deck_follows_its_setup():
     text = gate_run.deck("header.spice", "cells.spice")
     assert f"tran 10p {last + gate_run.TAIL:g}n 0 50p" in text and ".option reltol=1e-3" in text
     text = gate_run.deck("header.spice", "cells.spice", HELD)
-    assert f"tran 10p {last + gates.PERIOD + 10:g}n 0 50p" in text and ".option reltol" in text
+    assert f"tran 10p {last + 10:g}n 0 50p" in text and ".option reltol" in text
     assert ".option" not in gate_run.deck("header.spice", "cells.spice", gate_run.Setup(reltol=None))
 
 

@@ -34,12 +34,28 @@ def test_check_window_clocks_the_decoder_alone():
     assert not [time for time, _ in plan.code_changes if time < window[-1]]
     assert max(plan.clk_rises) > window[-1]
 
-    # The vectors' clock rises exactly in the window
+    # The vectors' clock rises exactly after reset and in the window
     lines = function_plan.vectors(plan).splitlines()
     assert lines[0].split()[2] == "clk"
     clock = [(float(line.split()[0].rstrip("n")), line.split()[1]) for line in lines[1:]]
     rises = [time for (_, before), (time, after) in zip(clock, clock[1:]) if (before, after) == ("0s", "1s")]
-    assert rises == pytest.approx(window)
+    assert rises == pytest.approx(plan.reset_rises + window)
+
+
+def test_reset_sets_the_drivers_on_clk_once():
+    plan = function_plan.build()
+    # One CLK rise after reset, then the decoder's clock alone, all before the first SCLK edge
+    assert len(plan.clk_rises) == 1 + len(function_plan.CODES) + 2
+    assert plan.rst_release < plan.clk_rises[0] < plan.reset_rises[0]
+    assert len(plan.reset_rises) == 3 and plan.reset_rises[-1] + function_plan.PERIOD <= plan.sclk_rises[0]
+
+
+def test_each_bit_is_set_at_the_sclk_fall_before_its_rise():
+    plan = function_plan.build()
+    times = [time for time, _ in plan.sdi]
+    falls = [rise + function_plan.SCLK_PERIOD / 2 for rise in plan.sclk_rises]
+    assert times[1:] == pytest.approx(falls[:-1])
+    assert all(time < rise for time, rise in zip(times, plan.sclk_rises))
 
 
 def test_frame_is_shifted_whole():
