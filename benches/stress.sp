@@ -186,7 +186,9 @@ save v(avdd) v(ck) v(ckb) v(clk) v(dhigh) v(dlow) v(dtoggle) v(dvdd) v(outn) v(o
 + v(xhigh.stail) v(xlow.db) v(xlow.fn) v(xlow.fp) v(xlow.mq) v(xlow.mqb) v(xlow.mtail)
 + v(xlow.sq) v(xlow.sqb) v(xlow.stail) v(xtoggle.db) v(xtoggle.fn) v(xtoggle.fp) v(xtoggle.mq)
 + v(xtoggle.mqb) v(xtoggle.mtail) v(xtoggle.sq) v(xtoggle.sqb) v(xtoggle.stail)
-tran 10p 45n 0 50p
+* The figures are read from 15 ns: two CLK cycles, one period of the data, in which the
+* toggling driver switches up at the rise at 15 ns and down at the rise at 25 ns.
+tran 10p 35n 0 50p
 
 define hi(w, x) (w + x + abs(w - x)) / 2
 define lo(w, x) (w + x - abs(w - x)) / 2
@@ -312,7 +314,7 @@ let lv_settled = vecmax(lv * settled)
 let lv_peak = vecmax(lv * after)
 let hv_settled = vecmax(hv * settled)
 
-* time above 1.32 V, each crossing interpolated
+* time above 1.32 V in the 20 ns from 15 ns, each crossing interpolated
 let count = length(time)
 let last = count - 1
 let before = count - 2
