@@ -48,7 +48,7 @@ for corner in slow fast; do
     mkdir -p "$corner_reports"
     DECODER_RESULTS=$results DECODER_LIBERTY=$lib DECODER_SDC=$flow/tarseq_decoder.sdc \
         DECODER_REPORTS=$corner_reports \
-        openroad -no_init -no_splash -threads 2 -exit "$flow/corner_timing.tcl" \
+        openroad -no_init -no_splash -threads 1 -exit "$flow/corner_timing.tcl" \
         >"$corner_reports/sta.log" 2>&1 || {
         tail -n 20 "$corner_reports/sta.log" >&2
         fail "timing at the $corner corner failed"

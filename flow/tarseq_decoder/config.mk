@@ -53,4 +53,7 @@ export DETAILED_ROUTE_ARGS = -min_access_points 1 -droute_end_iter 64 -drc_repor
 # Fill without the kit's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-export NUM_CORES = 2
+# One thread a step. The whole flow took 686 CPU-seconds on two threads and 535 on one,
+# and gave the same placement, routed DEF and SPEF (all but the SPEF's date), so the
+# slacks are the same. It is not on the sign-off's longest chain of runs.
+export NUM_CORES = 1
