@@ -37,16 +37,16 @@ class PowerError(RuntimeError):
 
 def deck(plan, vectors, header, netlist, cosim, saves):
     # The code run reads levels 10 ns after each change and averaged power, so it takes
-    # reltol 1e-3: on the two steps alone at tt that gave the levels of 1e-4 within
-    # 0.03 LSB from 5.5 ns after the edge on. It also sets trtol back to 7, which XSPICE
-    # devices force to 1: at tt that moved the power by 0.022 mW (1.4 % of its margin)
-    # and no other figure.
+    # reltol 2e-3: against 1e-3 that moved the power at tt by 0.014 mW (0.9 % of its
+    # margin) and no other figure, for a quarter fewer iterations. It also sets trtol
+    # back to 7, which XSPICE devices force to 1: at tt that moved the power by
+    # 0.022 mW (1.4 % of its margin) and no other figure.
     units = " ".join(f"t{unit}" for unit in range(UNITS))
     bits = " ".join(f"b{bit}" for bit in range(4))
     inputs = "d_rst_n d_sclk d_sdi d_sload " + " ".join(f"d_code{bit}" for bit in range(10))
     return f"""whole circuit, code run
 .include {header}
-.option reltol=1e-3
+.option reltol=2e-3
 .include {netlist}
 .include {ROOT}/spice/tarseq_core.spice
 {cosim}
