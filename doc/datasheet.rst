@@ -2,7 +2,7 @@ Tarseq 10-bit 100 MS/s current-steering DAC
 ============================================
 
 Every table and plot below comes from one sign-off run, the ``signoff run
-signoff/tarseq.toml`` inside the ``.ci/run`` of commit df196d3 on a clean clone
+signoff/tarseq.toml`` inside the ``.ci/run`` of commit 41f83a2 on a clean clone
 (8-core machine, 21 December 2026), unless its caption names another source.
 
 Description

@@ -645,6 +645,228 @@ The sign-off still takes 0.56 of its CPU time
    next attempt also needs the decoder flow, the decoder bench or the serial
    shift inside the co-simulation to leave a margin.
 
+The natural order's MSB levels from the metered units
+   The linearity bench's sweep solved the natural order at the corner (64
+   codes, each held and then free) before the programmed codes. The units
+   deck already meters every unit's current at the corner with all units on
+   OUTP, so the natural order's MSB levels are now code 0 of the programmed
+   sweep plus twice the running sum of those currents, and its LSB steps are
+   the programmed sweep's, as before. The meters hold the outputs at one
+   level, so the output resistance's share of each step is left out. The
+   sweep at slow_cold sample 4 fell from 3,614 to 2,096 Newton iterations.
+   sentinel_static_ua, the rank-1 unit's step in the natural sweep, would
+   now be the metered sentinel itself, and is no longer printed; the metered
+   sentinel and the programmed sweep's still come from the deck's two runs
+   (review case V7). Runs of the bench before (df196d3's clean-clone run)
+   and after (the bench of 3faf4ca alone on the same headers):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - slow_cold 4, before
+        - after
+        - tt 1, before
+        - after
+        - fast_hot 1, before
+        - after
+      * - inl_lsb, dnl_lsb
+        - 0.3656, 0.4550
+        - the same
+        - 0.2012, 0.3020
+        - the same
+        - 0.1799, 0.2676
+        - the same
+      * - inl_natural_lsb
+        - 0.5641
+        - 0.5644
+        - 0.5899
+        - 0.5898
+        - 0.5170
+        - 0.5169
+      * - dnl_unit_corner_lsb
+        - 0.3091
+        - 0.3090
+        - −0.2210
+        - −0.2210
+        - −0.1914
+        - −0.1914
+      * - dnl_carry_rest_lsb
+        - 0.1459
+        - 0.1460
+        - −0.0810
+        - −0.0810
+        - −0.0762
+        - −0.0762
+
+   Every other figure, the ranks and the sentinels were the same.
+   inl_natural_lsb has no limit; its largest move is 3e-4 LSB. Over all 30
+   runs, in the clean-clone runs of df196d3 and 0622871, inl_lsb, dnl_lsb and
+   the ranks were the same, inl_natural_lsb moved by at most 3e-4 LSB, and
+   the DNL parts (dnl_unit_corner_lsb, dnl_unit_drift_lsb and
+   dnl_carry_rest_lsb) by at most 1e-4 LSB.
+
+The code run's reset and serial load
+   After reset the code run clocked the whole circuit for four CLK cycles
+   before the serial load, which took 80 CPU-seconds at tt with the operating
+   point. The first CLK rise sets every driver's latches from the decoder's
+   zero outputs. The other three, which clock the decoder's reset
+   synchroniser, now come from the digital clock alone, as in the table
+   check window, with CLK low from 10 ns on. Every digital event is a time point of
+   the whole circuit, so each serial bit is now set at the SCLK fall before
+   its rise, which leaves two events a bit. The code run at tt fell from
+   21,993 to 20,255 Newton iterations and from 4,876 to 4,534 time points.
+   The bench run alone at all three corners, and the clean-clone run of
+   0622871, which also leaves out the dummies (below), printed the same code
+   errors, powers and TABLE_OK as the run of df196d3 to every digit.
+
+The code run at reltol 2e-3
+   The code run reads each level 20 ns after its code is registered and the
+   power averaged over five full-scale steps, and ran at reltol 1e-3. At
+   2e-3 it took 15,291 Newton iterations at tt against 20,255. The code
+   run's figures, run alone at each corner on the headers of 0622871's
+   clean-clone run (the code run of 41f83a2 against that run; the
+   clean-clone run of 41f83a2 printed the same figures):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, 1e-3
+        - 2e-3
+        - slow_cold, 1e-3
+        - 2e-3
+        - fast_hot, 1e-3
+        - 2e-3
+      * - power_analog_mw
+        - 9.4764
+        - 9.4907
+        - 8.0220
+        - 8.0525
+        - 11.3327
+        - 11.3529
+      * - power_mw
+        - 10.4394
+        - 10.4537
+        - 8.9850
+        - 9.0155
+        - 12.2957
+        - 12.3159
+
+   The power row is set at tt only, where the move of 0.014 mW is 0.9 % of
+   its 1.56 mW margin. The code errors (0), the decoder's power (0.9630 mW)
+   and TABLE_OK were the same at every corner.
+
+The settling gate run starts one CLK cycle later
+   The settling gate run played the pattern 0, 0, 1, 1, 0 and kept the
+   rises 2 and 4. It now plays 0, 1, 1, 0 and keeps rises 1 and 3: rise 1 is
+   the first after a CLK fall. The gate run at tt fell from 5,205 to 4,322
+   iterations. settle_ns moved from 4.4426 to 4.4432 ns at tt, from 5.2566 to
+   5.2565 at slow_cold and from 3.8468 to 3.8449 at fast_hot, against 0.111,
+   0.095 and 0.123 ns that 2 % of their margins allow. lsb_mv was the same,
+   and rest_drift_lsb moved only at fast_hot, from 0.00011 to 0.00012 LSB
+   (it has no limit). The same change in the dynamics bench's
+   gate run was tried and not taken: there the first rise after a fall moved
+   the mid-scale up glitch's peak from 0.555 to 0.961 LSB and the 15-to-16
+   glitch's peak from 2.326 to 2.389 LSB, although its two rows moved by
+   0.01 dB or less, so its gate run keeps rises 2 and 3.
+
+The drawn array's dummies in runs without mismatch
+   The extracted array holds 72 dummies with their drain, gate, source and
+   bulk all on AVSS, an eighth of the steering core's devices. They carry
+   no current and no charge that changes, but PSP evaluates each at every
+   Newton iteration. Where the header takes no mismatch library, which is
+   the function bench's case, the bench now leaves them out of a copy of the
+   netlist (``cells_active.spice``, with a first line that says so). With a
+   mismatch sample they stay: the kit draws each device's parameters as the
+   netlist expands, and at slow_cold sample 4 the units deck with each dummy
+   replaced by a subcircuit of resistors that calls ``agauss`` no times,
+   four times (in one expression or in four) or eight times metered unit
+   currents 0.34 to 0.55 µA (2 to 3.4 %) away from the die with its dummies,
+   another die each time. The settling run at tt gave the same settle_ns,
+   lsb_mv and rest_drift_lsb with and without the dummies.
+
+The stress bench ends at 35 ns
+   The stress deck ran to 45 ns and read its figures from 15 ns on. It now
+   ends at 35 ns: two CLK cycles, one period of the data, in which the
+   toggling driver switches up at the rise at 15 ns and down at the rise at
+   25 ns. The deck of df196d3's run, cut at 35 ns and run at each corner,
+   printed the same lv_settled_v, lv_peak_v, hv_settled_v, shift_delay_ns
+   and shift_margin_ns at all three. lv_time_above_ns, the time above
+   1.32 V in the window, fell with the window at fast_hot from 13.507 to
+   9.007 ns, 45 % of the window in both; it has no limit.
+
+The decoder flow on one thread
+   The flow ran with two threads a step. On one thread the placement, the
+   clock tree, the global and detailed routes and the final DEF and netlist
+   came out byte for byte the same, and the SPEF the same but for its date,
+   so every slack is the same. The flow took 535 CPU-seconds against 686 and
+   8.8 minutes of wall time against 7.4, off the sign-off's longest chain.
+   The timing sessions of both corners run on one thread too.
+
+The decoder bench's code sweeps
+   Each of the bench's 46 code sweeps worked out every code's expected units
+   and switched current from the table, 63 ranks at a time, twice for each
+   of 1,024 codes. It now works out the units and the MSB units' current for
+   each of the 64 MSB values once a sweep, and each code takes its own, then
+   adds its LSB cells in the same order as before. A run fell from 78 to
+   36 s, with the same checks; the two planted decoder faults still fail it
+   (45,453 and 5,968 failures).
+
+Leads tried in the second attempt and not taken
+   * The model's gate drive run at reltol 1e-3 (spectrum and dynamics-check)
+     halved its iterations but moved the fitted delays by up to 10 ps and
+     the off time constant by 2 % at fast_hot sample 1; the on and off
+     delays moved apart by 3.3 ps. SFDR stayed the same, but the delays
+     feed the model, so the run keeps reltol 1e-4.
+   * The linearity bench as one ngspice run, which called the bench back
+     between the trim and the programmed sweep: the same figures, but no
+     less CPU time, since the units' threshold sources it needed cost what
+     the second netlist load had.
+   * A dynamics-check tone of 16 codes in place of 20 took 44 s against
+     42 s, because the run's fixed parts dominate.
+   * A larger iteration limit a time point (itl4 of 40) left the code run's
+     rejected time points the same.
+
+The sign-off at 0.44 of its CPU time
+   Attempt 2 of the budget part's line, with every change above. The
+   clean-clone ``.ci/run`` of 41f83a2 took 22.8 minutes and 101.4
+   CPU-minutes, and ran between two runs of 2996017, each with nothing else
+   loading the machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (start, UTC)
+        - Wall
+        - CPU
+        - Ratios of 41f83a2 to it, wall and CPU
+      * - 2996017 (17:27)
+        - 50.7 min
+        - 264.0 CPU-min
+        - 0.450, 0.384
+      * - 41f83a2 (18:29)
+        - 22.8 min
+        - 101.4 CPU-min
+        -
+      * - 2996017 (18:52)
+        - 42.1 min
+        - 230.6 CPU-min
+        - 0.542, 0.440
+
+   The run of 2996017 earlier in the day (42.0 minutes, 220.0 CPU-minutes)
+   gives 0.543 and 0.461. The machine's speed moved from run to run: the
+   dynamics bench's tone, the same deck in all of them, took 484, 597, 590,
+   649, 442 and 502 s in the runs of 2996017, df196d3, 0622871, 2996017,
+   41f83a2 and 2996017, in that order, and in the run of 0622871, which
+   differs from 41f83a2 only by the code run's reltol, the model_agreement
+   runs took 30 % longer than in the run of df196d3 for the same iteration
+   counts. The ratios are therefore good to about a tenth, and every pair
+   measured holds both lines. The run of 0622871 took 27.7 minutes and
+   120.7 CPU-minutes. Every printed figure of the run of 41f83a2 equals that
+   of 0622871 but the code run's power, and those of 0622871 equal the run
+   of df196d3's but the moves listed above.
+
 Real-number model
 -----------------
 

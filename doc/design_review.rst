@@ -223,17 +223,19 @@ these repairs.
      - Serious
      - The linearity bench's two decks expand the same devices in the same
        order and compare the rank-1 unit's current at the corner, and fail
-       above 1e-3 of it. The model agreement bench's block deck and
+       above 5e-5 of it. The model agreement bench's block deck and
        transistor deck both expand the steering core and then both loads,
        differ only in their drive, and compare unit 0's and the 8 µA cell's
        currents with the outputs held, failing above 1e-4 of either. The
        model's parameters come from the held block runs at ports, never from
        the compared sweep, and the transistors are measured at 16k + 7 and
        16k + 15 as well as at the MSB codes.
-     - linearity (sentinel_static_ua, sentinel_corner_ua); model_agreement
-       (sentinel_unit0_ua, sentinel_lsb3_ua) at 3 samples of every corner,
-       whose nine runs in the ``.ci/run`` of commit fa0d48a all passed the
-       sentinel and agreed within 0.0008 LSB
+     - linearity (sentinel_metered_ua against sentinel_corner_ua) at 10
+       samples of every corner, whose 30 runs in the ``.ci/run`` of commit
+       0622871 all passed; model_agreement (sentinel_unit0_ua,
+       sentinel_lsb3_ua) at 3 samples of every corner, whose nine runs in the
+       ``.ci/run`` of commit fa0d48a all passed the sentinel and agreed within
+       0.0008 LSB
 
 Placement is not seen by LVS, which accepts any swap of quarters between
 units. tests/test_layout.py reads the drawn GDS and checks that every unit's
@@ -414,8 +416,8 @@ Rows without a planted fault
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A planted fault reruns its row at every corner and sample. The rows below sit
-on the function and linearity benches, where a rerun cost 36 and 22
-CPU-minutes in the clean-clone run of df196d3, so they have none. This is what shows each can fail.
+on the function and linearity benches, where a rerun cost 27 and 18
+CPU-minutes in the clean-clone run of 41f83a2, so they have none. This is what shows each can fail.
 
 .. list-table::
    :header-rows: 1
@@ -477,13 +479,16 @@ and the tone's length).
        The static decks hold the outputs while the cells switch and then
        release them, the model's unit currents come from one metered
        operating point, the programmed sweep is DC points from the decoder's
-       own T and B, settling
-       comes from a replay of measured gate waveforms, the table check window
-       of the code run has the analog clock stopped, and the own-command
-       fault checks are short. Each change that can move a figure was
-       compared before and after (doc/design_notes.rst, "Sign-off time").
-     - The two clean-clone ``.ci/run`` results in the README's CPU table,
-       with their ratios and the final run's critical path
+       own T and B, the natural order's levels come from the metered units,
+       settling comes from a replay of measured gate waveforms, the code run
+       has the analog clock stopped in its table check window and after its
+       first reset cycle and runs at reltol 2e-3, the stress run is two CLK
+       cycles shorter, the decoder flow runs on one thread, and the
+       own-command fault checks are short. Each change that can move a figure
+       was compared before and after (design notes, "Sign-off time").
+     - The clean-clone ``.ci/run`` of 41f83a2 between two of 2996017 in the
+       README's CPU table: ratios of 0.440 and 0.384 of the CPU time and
+       0.542 and 0.450 of the wall time, and the final run's critical path
    * - C2
      - The CRC-6 passes any two bit errors 63 bits apart, so two ranks one
        bit apart held by units 21 apart exchange and still load.
@@ -509,7 +514,7 @@ and the tone's length).
        decoder's T and B in Icarus after the table is loaded and read back,
        so no hold time is left to choose.
      - linearity bench; the comparison at slow_cold sample 4 in
-       doc/design_notes.rst, "The linearity bench as DC points"
+       the design notes, "The linearity bench as DC points"
    * - C4
      - The dynamics bench chose its record from an iteration budget, so the
        residual figures moved with the simulator's iteration count.

@@ -21,10 +21,10 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit df196d3 with an empty HOME,
+The figures come from `.ci/run` on a clean clone of commit 41f83a2 with an empty HOME,
 where both configurations ended SIGNOFF PASS, with every row met and every planted fault
-caught (9 of 9 in signoff/tarseq.toml). The commits after df196d3 change only this README,
-the documents in doc/ and the text of the ci-budget row on the pending list. The run uses
+caught (9 of 9 in signoff/tarseq.toml). The commits after 41f83a2 change only this README,
+the documents in doc/ and the pending list. The run uses
 the kit's PSP models at the three locked
 corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
 passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The MSB source array is simulated
@@ -38,11 +38,11 @@ mismatch sample 1.
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
 | Code errors of the whole circuit (function_typical, function) | 0 | 0 | 0 | 0 | extracted array, other blocks schematic |
-| Settling of a full-scale step to 0.5 LSB, ns | ≤ 10 | 4.44 | 5.26 | 3.85 | extracted array, steering core replaying the whole circuit's gate waveforms |
-| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.44 (9.48 + 0.96) | 8.99 | 12.30 | extracted array, other blocks schematic |
+| Settling of a full-scale step to 0.5 LSB, ns | ≤ 10 | 4.44 | 5.26 | 3.84 | extracted array, steering core replaying the whole circuit's gate waveforms |
+| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.45 (9.49 + 0.96) | 9.02 | 12.32 | extracted array, other blocks schematic |
 | INL after programming, LSB | ≤ 0.75 | 0.333 | 0.366 | 0.283 | extracted array, other blocks schematic |
 | DNL after programming, LSB | ≤ 0.75 | 0.410 | 0.455 | 0.343 | extracted array, other blocks schematic |
-| INL in the natural order, LSB (printed beside) | none | 0.684 | 0.755 | 0.578 | extracted array, other blocks schematic |
+| INL in the natural order, LSB (printed beside) | none | 0.683 | 0.755 | 0.578 | extracted array, other blocks schematic |
 | Full scale, mA | 0.9728 to 1.0752 | 1.0242 | 1.0240 | 1.0250 | extracted array, other blocks schematic |
 | Output resistance at AVDD 3.0 V, MΩ | ≥ 2 | 59.4 | 57.0 | 61.7 | extracted array, other blocks schematic |
 | Worst unit error of the drawn array, LSB (unit_error) | ≤ 0.75 | 0.303 | 0.337 | 0.254 | extracted array, bias and switches schematic |
@@ -69,9 +69,9 @@ drawn array's ports only:
 | Drop on the drawn array's AVSS return, mV | 0.090 | 0.090 | 0.090 |
 
 The power row is set at the typical corner only. At fast_hot the same activity draws
-12.30 mW, which no row judges. The decoder's 0.963 mW is OpenSTA's figure with the typical
+12.32 mW, which no row judges. The decoder's 0.963 mW is OpenSTA's figure with the typical
 Liberty at every corner. At fast_hot the lv devices see 1.32 V settled, exactly DVDD, and
-are above 1.32 V for 13.5 ns in all of the stress bench's 30 ns window (lv_time_above_ns),
+are above 1.32 V for 9.0 ns of the stress bench's 20 ns window (lv_time_above_ns),
 mostly by a few millivolts of coupling on nodes at DVDD, and at most 1.345 V. The stress
 bench also times the level shifting, from each CLK fall until the toggling driver's master
 latch is written: 2.56, 3.07 and 2.62 ns at tt, slow_cold and fast_hot, which leaves 2.44,
@@ -120,7 +120,7 @@ short tone, against −69.89 dBc without a fault, and the second put the model's
 The decoder is routed by the kit's OpenROAD flow (flow/tarseq_decoder, `make decoder-flow`)
 on a die of 495 µm × 495 µm at 40 % utilisation, 5,055 cells after the flow's synthesis, and timed
 with OpenSTA on the routed database, one corner's Liberty at a time
-(slow_1p08V_125C and fast_1p32V_m40C). In the run of df196d3 the setup slack is 1.489 ns
+(slow_1p08V_125C and fast_1p32V_m40C). In the run of 41f83a2 the setup slack is 1.489 ns
 at the slow corner and the hold slack 0.0605 ns at the fast corner. The flow's own final
 report of that run lists the recovery of a T flop's reset, released by the reset
 synchroniser, as its worst setup-side check and the CODE input into its register as its
@@ -283,7 +283,7 @@ to every carry and adds to the worst unit. From its quarters alone its σ is 0.1
 a Monte Carlo of ten samples of both puts the expected worst carry DNL at 0.48 LSB. A unit
 σ of 0.15 LSB alone would need 11.7 µm², and a worst carry DNL of 0.60 LSB (20 % under the
 limit) 13.5 µm². We drew 21.2 µm², because the 14.1 µm² of the first cut reached 0.597 LSB
-on the extracted array at slow_cold (doc/design_notes.rst). Intrinsic accuracy for an INL
+on the extracted array at slow_cold (design notes). Intrinsic accuracy for an INL
 of 0.75 LSB at 99.7 % yield, found by Monte Carlo of the natural order, needs a unit σ of
 0.056 LSB, or 85.8 µm² a unit, 4.0 times the drawn area (run of `make budget` on commit
 d317db9).
@@ -375,56 +375,59 @@ CLK cycles later SDO shows the first bit of its frame, and each rising SCLK edge
 ## CPU time
 
 Each ngspice run uses one thread. CI time is kept as a ratio on one machine, because
-machines here differ by up to two times in speed. The two clean-clone `.ci/run` below ran on
-this 8-core machine one after the other, each with an empty HOME and nothing else loading
-the machine, and were timed with `/usr/bin/time` (user and system time of every process,
-builds and tests included).
+machines here differ by up to two times in speed. Every clean-clone `.ci/run` below ran on
+this 8-core machine with an empty HOME and nothing else loading the machine, and was timed
+with `/usr/bin/time` (user and system time of every process, builds and tests included).
+The final commit, 41f83a2, ran between two runs of 2996017, the commit before the cut.
 
-| Run | Wall | CPU | signoff/tarseq.toml | signoff/msb_sources.toml |
+| Run (start, UTC) | Wall | CPU | signoff/tarseq.toml | signoff/msb_sources.toml |
 |---|---|---|---|---|
-| 2996017, before the cut | 42.0 min | 220.0 CPU-min | 40.5 min, 216.2 CPU-min | 0.6 min, 3.0 CPU-min |
-| df196d3 | 27.3 min | 123.7 CPU-min | 26.0 min, 120.2 CPU-min | 0.5 min, 2.7 CPU-min |
-| Ratio, df196d3 to 2996017 | 0.650 | 0.562 | | |
+| 2996017 (17:27) | 50.7 min | 264.0 CPU-min | 49.5 min, 260.3 CPU-min | 0.6 min, 3.1 CPU-min |
+| 41f83a2 (18:29) | 22.8 min | 101.4 CPU-min | 21.5 min, 97.5 CPU-min | 0.6 min, 3.2 CPU-min |
+| 2996017 (18:52) | 42.1 min | 230.6 CPU-min | 41.0 min, 226.7 CPU-min | 0.6 min, 3.3 CPU-min |
+| Ratio, 41f83a2 to the run of 2996017 after it | 0.542 | 0.440 | | |
+| Ratio, 41f83a2 to the run of 2996017 before it | 0.450 | 0.384 | | |
 
-The wall ratio holds its line of 0.70, and the CPU ratio misses its line of 0.50 by
-13.7 CPU-minutes, so the ci-budget row stays on the pending list with these figures. On a
-2-core machine of this speed 123.7 CPU-minutes are about 62 minutes on each core, inside
-CI's 120 minutes, but the drawn steering core and the modes add benches to the same
-budget.
+Both ratios hold their lines of 0.70 and 0.50. The machine's speed moved between runs: the
+two runs of 2996017 differ by 14 % in CPU time, an earlier run of it the same day took
+42.0 minutes and 220.0 CPU-minutes (ratios 0.543 and 0.461), and the dynamics bench's
+tone, the same deck in every run, took from 442 to 649 s. On a 2-core machine of this speed
+101.4 CPU-minutes are about 51 minutes on each core, inside CI's 120 minutes.
 
 The command benches print their own simulation CPU time (simulation_cpu_s, ngspice and
 Icarus), summed here over each bench's runs. The rest of signoff/tarseq.toml is taken by
 difference from the configuration's time.
 
-| Bench | Runs | 2996017 | df196d3 | What changed |
+| Bench | Runs | 2996017 (18:52) | 41f83a2 | What changed |
 |---|---|---|---|---|
-| linearity | 30 | 72.7 CPU-min | 22.1 CPU-min | DC points held then released, the programmed sweep as DC points from the decoder's T and B |
-| function | 3 | 61.9 CPU-min | 35.6 CPU-min | settling from a replay of measured gate waveforms, the check window with CLK stopped |
-| model_agreement | 9 | 19.5 CPU-min | 8.2 CPU-min | DC points held then released, unit currents from a metered operating point |
-| spectrum | 9 | 13.3 CPU-min | 9.7 CPU-min | the same block deck |
-| dynamics | 1 | 11.7 CPU-min | 13.8 CPU-min | none in its runs (the same iteration counts); a busier machine |
-| the rest of signoff/tarseq.toml (full_scale, output_resistance, stress, decoder bench, decoder flow, extraction, nine faults), by difference | | 37.1 CPU-min | 30.8 CPU-min | shorter own-command checks |
+| linearity | 30 | 73.8 CPU-min | 18.0 CPU-min | DC points held then released, the programmed sweep as DC points from the decoder's T and B, the natural order from the metered units |
+| function | 3 | 64.4 CPU-min | 27.1 CPU-min | settling from a replay of measured gate waveforms, CLK stopped in the check window and after the first reset cycle, the code run at reltol 2e-3 |
+| model_agreement | 9 | 21.1 CPU-min | 9.5 CPU-min | DC points held then released, unit currents from a metered operating point |
+| spectrum | 9 | 13.5 CPU-min | 10.8 CPU-min | the same block deck |
+| dynamics | 1 | 11.9 CPU-min | 10.3 CPU-min | none in its runs (the same iteration counts) |
+| the rest of signoff/tarseq.toml (full_scale, output_resistance, stress, decoder bench, decoder flow, extraction, nine faults), by difference | | 42.0 CPU-min | 21.8 CPU-min | shorter own-command checks and stress run, a faster decoder bench, the flow on one thread |
 
-In the run of df196d3 the decoder flow took 7.5 minutes of wall time and the stress bench
-2.3 to 2.5 minutes a corner, each run alone on a core. The faults took 182 s of wall time,
-against 337 s.
+In the run of 41f83a2 the decoder flow took 7.1 minutes of wall time and the stress bench
+1.4 to 1.5 minutes a corner, each run alone on a core. The faults took 151 s of wall time,
+against 399 s.
 
 signoff starts the benches in the order of the rows that need them, the locked rows first,
 so the dynamics bench starts once every other run has started. The critical path of the run
-of df196d3 was:
+of 41f83a2 was:
 
 | Step | From | To |
 |---|---|---|
-| Install, builds, tests and signoff/msb_sources.toml | 0 min | 1.3 min |
-| signoff/tarseq.toml up to the start of the dynamics bench | 1.3 min | 10.3 min |
-| The dynamics bench, alone for about its last 7 minutes | 10.3 min | 24.3 min |
-| The nine faults | 24.3 min | 27.3 min |
+| Install, builds, tests and signoff/msb_sources.toml | 0 min | 1.4 min |
+| signoff/tarseq.toml up to the start of the dynamics bench | 1.4 min | 10.0 min |
+| The dynamics bench, alone for about its last 4 minutes | 10.0 min | 20.3 min |
+| The nine faults | 20.3 min | 22.8 min |
 
-In the run of 2996017 the dynamics bench started 24.0 minutes into the configuration and
-took 11.8 minutes, and the faults took 5.6 minutes after it.
+In the run of 2996017 at 18:52 the dynamics bench started 22.3 minutes into the
+configuration and took 12.0 minutes, and the faults took 6.7 minutes after it.
 
 The function bench's code run takes most of its time, because the clock tree and all 67
-retimers switch on every edge. It now sets ngspice's trtol back to 7 (`set xtrtol=7`, since
-XSPICE devices force it to 1). In a comparison of two function bench runs at tt on commit
-5394174 (design notes, "The code run takes trtol 7"), every figure it prints stayed the same
-but the power, which moved by 0.022 mW, 1.4 % of its margin to the 12 mW limit.
+retimers switch on every edge. It sets ngspice's trtol back to 7 (`set xtrtol=7`, since
+XSPICE devices force it to 1), which in a comparison at tt on commit 5394174 (design notes,
+"The code run takes trtol 7") moved the power by 0.022 mW, 1.4 % of its margin to the 12 mW
+limit, and no other figure. Its reltol of 2e-3 moved the power at tt by 0.014 mW more
+(design notes, "The code run at reltol 2e-3").
