@@ -820,9 +820,10 @@ Leads tried in the second attempt and not taken
      delays moved apart by 3.3 ps. SFDR stayed the same, but the delays
      feed the model, so the run keeps reltol 1e-4.
    * The linearity bench as one ngspice run, which called the bench back
-     between the trim and the programmed sweep: the same figures, but no
-     less CPU time, since the units' threshold sources it needed cost what
-     the second netlist load had.
+     between the trim and the programmed sweep and set each unit's threshold
+     in the decoder's T on a source of its own: the same figures, but at
+     slow_cold sample 4 its run took 34.1 s against 33.5 s for the two runs
+     it replaced.
    * A dynamics-check tone of 16 codes in place of 20 took 44 s against
      42 s, because the run's fixed parts dominate.
    * A larger iteration limit a time point (itl4 of 40) left the code run's

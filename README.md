@@ -388,11 +388,13 @@ The final commit, 41f83a2, ran between two runs of 2996017, the commit before th
 | Ratio, 41f83a2 to the run of 2996017 after it | 0.542 | 0.440 | | |
 | Ratio, 41f83a2 to the run of 2996017 before it | 0.450 | 0.384 | | |
 
-Both ratios hold their lines of 0.70 and 0.50. The machine's speed moved between runs: the
-two runs of 2996017 differ by 14 % in CPU time, an earlier run of it the same day took
-42.0 minutes and 220.0 CPU-minutes (ratios 0.543 and 0.461), and the dynamics bench's
-tone, the same deck in every run, took from 442 to 649 s. On a 2-core machine of this speed
-101.4 CPU-minutes are about 51 minutes on each core, inside CI's 120 minutes.
+Every ratio holds its line, 0.70 of the wall time and 0.50 of the CPU time. The machine's
+speed moved between runs: the two runs of 2996017 differ by 14 % in CPU time, an earlier run
+of it the same day took 42.0 minutes and 220.0 CPU-minutes (ratios 0.543 and 0.461), and the
+dynamics bench's tone, the same deck in every run, took from 442 to 649 s. On a 2-core
+machine of this speed 101.4 CPU-minutes are about 51 minutes on each core, inside CI's 120
+minutes. A clean-clone run of d1df6c7, which changes only documents after 41f83a2, took
+24.4 minutes and 95.6 CPU-minutes at 19:41 and printed the same figures.
 
 The command benches print their own simulation CPU time (simulation_cpu_s, ngspice and
 Icarus), summed here over each bench's runs. The rest of signoff/tarseq.toml is taken by
