@@ -2,8 +2,7 @@ full scale, LSB weights and unit source margin
 .include $ROOT/spice/tarseq_core.spice
 .include $ROOT/benches/steering_static.inc
 
-xloadp outp_l avdd 0 tarseq_load
-xloadn outn_l avdd 0 tarseq_load
+xload outp_l outn_l avdd 0 tarseq_load
 vmp outp_l outp 0
 vmn outn_l outn 0
 

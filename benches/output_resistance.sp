@@ -3,7 +3,7 @@ output resistance of OUTP at full scale
 .include $ROOT/spice/tarseq_core.spice
 .include $ROOT/benches/steering_static.inc
 
-xloadn outn_l avdd 0 tarseq_load
+xload outp_open outn_l avdd 0 tarseq_load
 vmn outn_l outn 0
 
 * OUTP held at its full-scale level on the 400 ohm load, stepped by 10 mV

@@ -75,8 +75,7 @@ def core():
     lines += [f"xdrvl{bit} B{bit} CK CKB SWPL{bit} SWNL{bit} AVDD DVDD AVSS tarseq_driver" for bit in range(LSB_CELLS)]
     lines += [
         wrap(f"xsteer {steering_ports} tarseq_steering"),
-        "xloadp OUTP AVDD AVSS tarseq_load",
-        "xloadn OUTN AVDD AVSS tarseq_load",
+        "xload OUTP OUTN AVDD AVSS tarseq_load",
         ".ends tarseq_core",
     ]
     return "\n".join(lines)

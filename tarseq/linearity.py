@@ -96,8 +96,7 @@ vindex index 0 {len(states) - 1}
 vhold hold 0 {{vdd - {model_blocks.HOLD_DROP}}}
 {point_sources(states, held)}
 {benchrun.metered_steering(UNITS)}
-xloadp outp_l avdd 0 tarseq_load
-xloadn outn_l avdd 0 tarseq_load
+xload outp_l outn_l avdd 0 tarseq_load
 vmp outp_l outp 0
 vmn outn_l outn 0
 .control

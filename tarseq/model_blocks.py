@@ -186,8 +186,7 @@ vindex index 0 0
 
 * core, loads and meters
 {steering}
-xloadp loadp avdd 0 tarseq_load
-xloadn loadn avdd 0 tarseq_load
+xload loadp loadn avdd 0 tarseq_load
 vcp outp_j outp 0
 vcn outn_j outn 0
 vlp loadp outp_j 0
@@ -408,8 +407,7 @@ iref avdd iref 64u
 .nodeset v(iref)=1.2
 {chr(10).join(lines)}
 {benchrun.steering_instance(UNITS)}
-xloadp outp avdd 0 tarseq_load
-xloadn outn avdd 0 tarseq_load
+xload outp outn avdd 0 tarseq_load
 
 * one driver, its data set half a period before each CLK rise
 * CLK starts high with the slave open, so the master's state, set off by the .ic,
@@ -521,8 +519,7 @@ iref avdd iref 64u
 {drive.sources(states, edges)}
 {mark}
 {benchrun.steering_instance(UNITS)}
-xloadp outp avdd 0 tarseq_load
-xloadn outn avdd 0 tarseq_load
+xload outp outn avdd 0 tarseq_load
 
 .control
 set num_threads=1
