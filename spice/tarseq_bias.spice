@@ -45,11 +45,4 @@ xpm VBC MIRROR AVDD AVDD sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u 
 xbc VBC VBC AVSS AVSS sg13_hv_nmos w=1.35u l=5.89u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u  ; 0.4 V above VDsat at every corner
 xcc VBC AVSS cap_cmim w=36.5u l=36.5u  ; 2 pF
 
-* wire loads
-cw_iref IREF AVSS 20f
-cw_replica REPLICA AVSS 20f
-cw_mirror MIRROR AVSS 10f
-cw_vbn VBN AVSS 40f
-cw_vbc VBC AVSS 40f
-
 .ends tarseq_bias
