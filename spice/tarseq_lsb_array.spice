@@ -47,19 +47,4 @@ xc3 T3 VBC D3 AVSS sg13_hv_nmos w=1.5u l=0.6u ng=1 as=0.57p ad=0.57p ps=3.76u pd
 xp3 OUTP SWP3 T3 AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; scaled with the current
 xn3 OUTN SWN3 T3 AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
-* wire loads
-cw_d01 D01 AVSS 10f
-cw_d2 D2 AVSS 5f
-cw_d3 D3 AVSS 5f
-cw_t0 T0 AVSS 3f
-cw_t1 T1 AVSS 3f
-cw_t2 T2 AVSS 3f
-cw_t3 T3 AVSS 3f
-cw_tp TP AVSS 3f
-cw_tn TN AVSS 3f
-cw_outp OUTP AVSS 10f
-cw_outn OUTN AVSS 10f
-cw_vbn VBN AVSS 10f
-cw_vbc VBC AVSS 10f
-
 .ends tarseq_lsb_array
