@@ -269,72 +269,4 @@ xc62 T62 VBC D62 AVSS sg13_hv_nmos w=3u l=0.6u ng=1 as=1.14p ad=1.14p ps=6.76u p
 xp62 OUTP SWP62 T62 AVSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
 xn62 OUTN SWN62 T62 AVSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
 
-* wire loads
-cw_t0 T0 AVSS 3f
-cw_t1 T1 AVSS 3f
-cw_t2 T2 AVSS 3f
-cw_t3 T3 AVSS 3f
-cw_t4 T4 AVSS 3f
-cw_t5 T5 AVSS 3f
-cw_t6 T6 AVSS 3f
-cw_t7 T7 AVSS 3f
-cw_t8 T8 AVSS 3f
-cw_t9 T9 AVSS 3f
-cw_t10 T10 AVSS 3f
-cw_t11 T11 AVSS 3f
-cw_t12 T12 AVSS 3f
-cw_t13 T13 AVSS 3f
-cw_t14 T14 AVSS 3f
-cw_t15 T15 AVSS 3f
-cw_t16 T16 AVSS 3f
-cw_t17 T17 AVSS 3f
-cw_t18 T18 AVSS 3f
-cw_t19 T19 AVSS 3f
-cw_t20 T20 AVSS 3f
-cw_t21 T21 AVSS 3f
-cw_t22 T22 AVSS 3f
-cw_t23 T23 AVSS 3f
-cw_t24 T24 AVSS 3f
-cw_t25 T25 AVSS 3f
-cw_t26 T26 AVSS 3f
-cw_t27 T27 AVSS 3f
-cw_t28 T28 AVSS 3f
-cw_t29 T29 AVSS 3f
-cw_t30 T30 AVSS 3f
-cw_t31 T31 AVSS 3f
-cw_t32 T32 AVSS 3f
-cw_t33 T33 AVSS 3f
-cw_t34 T34 AVSS 3f
-cw_t35 T35 AVSS 3f
-cw_t36 T36 AVSS 3f
-cw_t37 T37 AVSS 3f
-cw_t38 T38 AVSS 3f
-cw_t39 T39 AVSS 3f
-cw_t40 T40 AVSS 3f
-cw_t41 T41 AVSS 3f
-cw_t42 T42 AVSS 3f
-cw_t43 T43 AVSS 3f
-cw_t44 T44 AVSS 3f
-cw_t45 T45 AVSS 3f
-cw_t46 T46 AVSS 3f
-cw_t47 T47 AVSS 3f
-cw_t48 T48 AVSS 3f
-cw_t49 T49 AVSS 3f
-cw_t50 T50 AVSS 3f
-cw_t51 T51 AVSS 3f
-cw_t52 T52 AVSS 3f
-cw_t53 T53 AVSS 3f
-cw_t54 T54 AVSS 3f
-cw_t55 T55 AVSS 3f
-cw_t56 T56 AVSS 3f
-cw_t57 T57 AVSS 3f
-cw_t58 T58 AVSS 3f
-cw_t59 T59 AVSS 3f
-cw_t60 T60 AVSS 3f
-cw_t61 T61 AVSS 3f
-cw_t62 T62 AVSS 3f
-cw_outp OUTP AVSS 60f
-cw_outn OUTN AVSS 60f
-cw_vbc VBC AVSS 60f
-
 .ends tarseq_msb_switches
