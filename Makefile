@@ -110,18 +110,26 @@ build/model/%.vvp: benches/%_tb.sv $(MODEL_SOURCES) benches/model_table_load.svh
 	iverilog -g2012 -I benches -I rtl -s $*_tb -o $@ $< $(MODEL_SOURCES) $(STDCELL_MODELS) 2>$@.log; \
 	status=$$?; grep -v "$(IFNONE)" $@.log >&2; exit $$status
 
-# Drawn MSB source array
+# Drawn blocks
 
-LAYOUT_GDS := build/gds/tarseq_msb_sources.gds
+DRAWN := tarseq_msb_sources tarseq_msb_switches tarseq_lsb_array tarseq_bias tarseq_load
+LAYOUT_GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: layout
+.PHONY: layout layout-plots
 
 layout: $(LAYOUT_GDS)
 
-# The drawing needs the klayout module, which $(PYTHON_EXE) has
-$(LAYOUT_GDS): layout/tarseq_msb_sources.py
+# The drawing needs the klayout module, which $(PYTHON_EXE) has. Scripts of other
+# blocks import the array's for its site.
+build/gds/%.gds: layout/%.py layout/tarseq_msb_sources.py
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/tarseq_msb_sources.py $@
+	$(PYTHON_EXE) layout/$*.py $@
+
+# Committed plots, outside CI
+layout-plots: layout
+	$(PYTHON) layout/plot_array.py build/gds/tarseq_msb_sources.gds doc/tarseq_msb_sources.png
+	for cell in $(filter-out tarseq_msb_sources,$(DRAWN)); do \
+		$(PYTHON) layout/plot_block.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
 
 # Decoder flow
 

@@ -17,10 +17,10 @@ rhigh dvdd dhigh 300
 rlow 0 dlow 300
 
 * clock block and the three drivers under test
-xclock clk ck ckb avdd dvdd 0 tarseq_clock
-xtoggle dtoggle ck ckb swptoggle swntoggle avdd dvdd 0 tarseq_driver
-xhigh dhigh ck ckb swphigh swnhigh avdd dvdd 0 tarseq_driver
-xlow dlow ck ckb swplow swnlow avdd dvdd 0 tarseq_driver
+xclock clk ck ckb avdd dvdd 0 0 tarseq_clock
+xtoggle dtoggle ck ckb swptoggle swntoggle avdd dvdd 0 0 tarseq_driver
+xhigh dhigh ck ckb swphigh swnhigh avdd dvdd 0 0 tarseq_driver
+xlow dlow ck ckb swplow swnlow avdd dvdd 0 0 tarseq_driver
 
 * switch pairs and cascodes as in tarseq_msb_switches, with the unit current
 * VBC is fixed at 1.8 V, within 0.1 V of the bias cell's level at every corner.
@@ -48,133 +48,133 @@ voutn outn 0 {vdd-0.2}
 * the other 64 retimers on CK and CKB
 * They toggle with xtoggle, so their stress is its stress and they are not probed.
 rload1 dsrc dload1 300
-xload1 dload1 ck ckb swpload1 swnload1 avdd dvdd 0 tarseq_driver
+xload1 dload1 ck ckb swpload1 swnload1 avdd dvdd 0 0 tarseq_driver
 rload2 dsrc dload2 300
-xload2 dload2 ck ckb swpload2 swnload2 avdd dvdd 0 tarseq_driver
+xload2 dload2 ck ckb swpload2 swnload2 avdd dvdd 0 0 tarseq_driver
 rload3 dsrc dload3 300
-xload3 dload3 ck ckb swpload3 swnload3 avdd dvdd 0 tarseq_driver
+xload3 dload3 ck ckb swpload3 swnload3 avdd dvdd 0 0 tarseq_driver
 rload4 dsrc dload4 300
-xload4 dload4 ck ckb swpload4 swnload4 avdd dvdd 0 tarseq_driver
+xload4 dload4 ck ckb swpload4 swnload4 avdd dvdd 0 0 tarseq_driver
 rload5 dsrc dload5 300
-xload5 dload5 ck ckb swpload5 swnload5 avdd dvdd 0 tarseq_driver
+xload5 dload5 ck ckb swpload5 swnload5 avdd dvdd 0 0 tarseq_driver
 rload6 dsrc dload6 300
-xload6 dload6 ck ckb swpload6 swnload6 avdd dvdd 0 tarseq_driver
+xload6 dload6 ck ckb swpload6 swnload6 avdd dvdd 0 0 tarseq_driver
 rload7 dsrc dload7 300
-xload7 dload7 ck ckb swpload7 swnload7 avdd dvdd 0 tarseq_driver
+xload7 dload7 ck ckb swpload7 swnload7 avdd dvdd 0 0 tarseq_driver
 rload8 dsrc dload8 300
-xload8 dload8 ck ckb swpload8 swnload8 avdd dvdd 0 tarseq_driver
+xload8 dload8 ck ckb swpload8 swnload8 avdd dvdd 0 0 tarseq_driver
 rload9 dsrc dload9 300
-xload9 dload9 ck ckb swpload9 swnload9 avdd dvdd 0 tarseq_driver
+xload9 dload9 ck ckb swpload9 swnload9 avdd dvdd 0 0 tarseq_driver
 rload10 dsrc dload10 300
-xload10 dload10 ck ckb swpload10 swnload10 avdd dvdd 0 tarseq_driver
+xload10 dload10 ck ckb swpload10 swnload10 avdd dvdd 0 0 tarseq_driver
 rload11 dsrc dload11 300
-xload11 dload11 ck ckb swpload11 swnload11 avdd dvdd 0 tarseq_driver
+xload11 dload11 ck ckb swpload11 swnload11 avdd dvdd 0 0 tarseq_driver
 rload12 dsrc dload12 300
-xload12 dload12 ck ckb swpload12 swnload12 avdd dvdd 0 tarseq_driver
+xload12 dload12 ck ckb swpload12 swnload12 avdd dvdd 0 0 tarseq_driver
 rload13 dsrc dload13 300
-xload13 dload13 ck ckb swpload13 swnload13 avdd dvdd 0 tarseq_driver
+xload13 dload13 ck ckb swpload13 swnload13 avdd dvdd 0 0 tarseq_driver
 rload14 dsrc dload14 300
-xload14 dload14 ck ckb swpload14 swnload14 avdd dvdd 0 tarseq_driver
+xload14 dload14 ck ckb swpload14 swnload14 avdd dvdd 0 0 tarseq_driver
 rload15 dsrc dload15 300
-xload15 dload15 ck ckb swpload15 swnload15 avdd dvdd 0 tarseq_driver
+xload15 dload15 ck ckb swpload15 swnload15 avdd dvdd 0 0 tarseq_driver
 rload16 dsrc dload16 300
-xload16 dload16 ck ckb swpload16 swnload16 avdd dvdd 0 tarseq_driver
+xload16 dload16 ck ckb swpload16 swnload16 avdd dvdd 0 0 tarseq_driver
 rload17 dsrc dload17 300
-xload17 dload17 ck ckb swpload17 swnload17 avdd dvdd 0 tarseq_driver
+xload17 dload17 ck ckb swpload17 swnload17 avdd dvdd 0 0 tarseq_driver
 rload18 dsrc dload18 300
-xload18 dload18 ck ckb swpload18 swnload18 avdd dvdd 0 tarseq_driver
+xload18 dload18 ck ckb swpload18 swnload18 avdd dvdd 0 0 tarseq_driver
 rload19 dsrc dload19 300
-xload19 dload19 ck ckb swpload19 swnload19 avdd dvdd 0 tarseq_driver
+xload19 dload19 ck ckb swpload19 swnload19 avdd dvdd 0 0 tarseq_driver
 rload20 dsrc dload20 300
-xload20 dload20 ck ckb swpload20 swnload20 avdd dvdd 0 tarseq_driver
+xload20 dload20 ck ckb swpload20 swnload20 avdd dvdd 0 0 tarseq_driver
 rload21 dsrc dload21 300
-xload21 dload21 ck ckb swpload21 swnload21 avdd dvdd 0 tarseq_driver
+xload21 dload21 ck ckb swpload21 swnload21 avdd dvdd 0 0 tarseq_driver
 rload22 dsrc dload22 300
-xload22 dload22 ck ckb swpload22 swnload22 avdd dvdd 0 tarseq_driver
+xload22 dload22 ck ckb swpload22 swnload22 avdd dvdd 0 0 tarseq_driver
 rload23 dsrc dload23 300
-xload23 dload23 ck ckb swpload23 swnload23 avdd dvdd 0 tarseq_driver
+xload23 dload23 ck ckb swpload23 swnload23 avdd dvdd 0 0 tarseq_driver
 rload24 dsrc dload24 300
-xload24 dload24 ck ckb swpload24 swnload24 avdd dvdd 0 tarseq_driver
+xload24 dload24 ck ckb swpload24 swnload24 avdd dvdd 0 0 tarseq_driver
 rload25 dsrc dload25 300
-xload25 dload25 ck ckb swpload25 swnload25 avdd dvdd 0 tarseq_driver
+xload25 dload25 ck ckb swpload25 swnload25 avdd dvdd 0 0 tarseq_driver
 rload26 dsrc dload26 300
-xload26 dload26 ck ckb swpload26 swnload26 avdd dvdd 0 tarseq_driver
+xload26 dload26 ck ckb swpload26 swnload26 avdd dvdd 0 0 tarseq_driver
 rload27 dsrc dload27 300
-xload27 dload27 ck ckb swpload27 swnload27 avdd dvdd 0 tarseq_driver
+xload27 dload27 ck ckb swpload27 swnload27 avdd dvdd 0 0 tarseq_driver
 rload28 dsrc dload28 300
-xload28 dload28 ck ckb swpload28 swnload28 avdd dvdd 0 tarseq_driver
+xload28 dload28 ck ckb swpload28 swnload28 avdd dvdd 0 0 tarseq_driver
 rload29 dsrc dload29 300
-xload29 dload29 ck ckb swpload29 swnload29 avdd dvdd 0 tarseq_driver
+xload29 dload29 ck ckb swpload29 swnload29 avdd dvdd 0 0 tarseq_driver
 rload30 dsrc dload30 300
-xload30 dload30 ck ckb swpload30 swnload30 avdd dvdd 0 tarseq_driver
+xload30 dload30 ck ckb swpload30 swnload30 avdd dvdd 0 0 tarseq_driver
 rload31 dsrc dload31 300
-xload31 dload31 ck ckb swpload31 swnload31 avdd dvdd 0 tarseq_driver
+xload31 dload31 ck ckb swpload31 swnload31 avdd dvdd 0 0 tarseq_driver
 rload32 dsrc dload32 300
-xload32 dload32 ck ckb swpload32 swnload32 avdd dvdd 0 tarseq_driver
+xload32 dload32 ck ckb swpload32 swnload32 avdd dvdd 0 0 tarseq_driver
 rload33 dsrc dload33 300
-xload33 dload33 ck ckb swpload33 swnload33 avdd dvdd 0 tarseq_driver
+xload33 dload33 ck ckb swpload33 swnload33 avdd dvdd 0 0 tarseq_driver
 rload34 dsrc dload34 300
-xload34 dload34 ck ckb swpload34 swnload34 avdd dvdd 0 tarseq_driver
+xload34 dload34 ck ckb swpload34 swnload34 avdd dvdd 0 0 tarseq_driver
 rload35 dsrc dload35 300
-xload35 dload35 ck ckb swpload35 swnload35 avdd dvdd 0 tarseq_driver
+xload35 dload35 ck ckb swpload35 swnload35 avdd dvdd 0 0 tarseq_driver
 rload36 dsrc dload36 300
-xload36 dload36 ck ckb swpload36 swnload36 avdd dvdd 0 tarseq_driver
+xload36 dload36 ck ckb swpload36 swnload36 avdd dvdd 0 0 tarseq_driver
 rload37 dsrc dload37 300
-xload37 dload37 ck ckb swpload37 swnload37 avdd dvdd 0 tarseq_driver
+xload37 dload37 ck ckb swpload37 swnload37 avdd dvdd 0 0 tarseq_driver
 rload38 dsrc dload38 300
-xload38 dload38 ck ckb swpload38 swnload38 avdd dvdd 0 tarseq_driver
+xload38 dload38 ck ckb swpload38 swnload38 avdd dvdd 0 0 tarseq_driver
 rload39 dsrc dload39 300
-xload39 dload39 ck ckb swpload39 swnload39 avdd dvdd 0 tarseq_driver
+xload39 dload39 ck ckb swpload39 swnload39 avdd dvdd 0 0 tarseq_driver
 rload40 dsrc dload40 300
-xload40 dload40 ck ckb swpload40 swnload40 avdd dvdd 0 tarseq_driver
+xload40 dload40 ck ckb swpload40 swnload40 avdd dvdd 0 0 tarseq_driver
 rload41 dsrc dload41 300
-xload41 dload41 ck ckb swpload41 swnload41 avdd dvdd 0 tarseq_driver
+xload41 dload41 ck ckb swpload41 swnload41 avdd dvdd 0 0 tarseq_driver
 rload42 dsrc dload42 300
-xload42 dload42 ck ckb swpload42 swnload42 avdd dvdd 0 tarseq_driver
+xload42 dload42 ck ckb swpload42 swnload42 avdd dvdd 0 0 tarseq_driver
 rload43 dsrc dload43 300
-xload43 dload43 ck ckb swpload43 swnload43 avdd dvdd 0 tarseq_driver
+xload43 dload43 ck ckb swpload43 swnload43 avdd dvdd 0 0 tarseq_driver
 rload44 dsrc dload44 300
-xload44 dload44 ck ckb swpload44 swnload44 avdd dvdd 0 tarseq_driver
+xload44 dload44 ck ckb swpload44 swnload44 avdd dvdd 0 0 tarseq_driver
 rload45 dsrc dload45 300
-xload45 dload45 ck ckb swpload45 swnload45 avdd dvdd 0 tarseq_driver
+xload45 dload45 ck ckb swpload45 swnload45 avdd dvdd 0 0 tarseq_driver
 rload46 dsrc dload46 300
-xload46 dload46 ck ckb swpload46 swnload46 avdd dvdd 0 tarseq_driver
+xload46 dload46 ck ckb swpload46 swnload46 avdd dvdd 0 0 tarseq_driver
 rload47 dsrc dload47 300
-xload47 dload47 ck ckb swpload47 swnload47 avdd dvdd 0 tarseq_driver
+xload47 dload47 ck ckb swpload47 swnload47 avdd dvdd 0 0 tarseq_driver
 rload48 dsrc dload48 300
-xload48 dload48 ck ckb swpload48 swnload48 avdd dvdd 0 tarseq_driver
+xload48 dload48 ck ckb swpload48 swnload48 avdd dvdd 0 0 tarseq_driver
 rload49 dsrc dload49 300
-xload49 dload49 ck ckb swpload49 swnload49 avdd dvdd 0 tarseq_driver
+xload49 dload49 ck ckb swpload49 swnload49 avdd dvdd 0 0 tarseq_driver
 rload50 dsrc dload50 300
-xload50 dload50 ck ckb swpload50 swnload50 avdd dvdd 0 tarseq_driver
+xload50 dload50 ck ckb swpload50 swnload50 avdd dvdd 0 0 tarseq_driver
 rload51 dsrc dload51 300
-xload51 dload51 ck ckb swpload51 swnload51 avdd dvdd 0 tarseq_driver
+xload51 dload51 ck ckb swpload51 swnload51 avdd dvdd 0 0 tarseq_driver
 rload52 dsrc dload52 300
-xload52 dload52 ck ckb swpload52 swnload52 avdd dvdd 0 tarseq_driver
+xload52 dload52 ck ckb swpload52 swnload52 avdd dvdd 0 0 tarseq_driver
 rload53 dsrc dload53 300
-xload53 dload53 ck ckb swpload53 swnload53 avdd dvdd 0 tarseq_driver
+xload53 dload53 ck ckb swpload53 swnload53 avdd dvdd 0 0 tarseq_driver
 rload54 dsrc dload54 300
-xload54 dload54 ck ckb swpload54 swnload54 avdd dvdd 0 tarseq_driver
+xload54 dload54 ck ckb swpload54 swnload54 avdd dvdd 0 0 tarseq_driver
 rload55 dsrc dload55 300
-xload55 dload55 ck ckb swpload55 swnload55 avdd dvdd 0 tarseq_driver
+xload55 dload55 ck ckb swpload55 swnload55 avdd dvdd 0 0 tarseq_driver
 rload56 dsrc dload56 300
-xload56 dload56 ck ckb swpload56 swnload56 avdd dvdd 0 tarseq_driver
+xload56 dload56 ck ckb swpload56 swnload56 avdd dvdd 0 0 tarseq_driver
 rload57 dsrc dload57 300
-xload57 dload57 ck ckb swpload57 swnload57 avdd dvdd 0 tarseq_driver
+xload57 dload57 ck ckb swpload57 swnload57 avdd dvdd 0 0 tarseq_driver
 rload58 dsrc dload58 300
-xload58 dload58 ck ckb swpload58 swnload58 avdd dvdd 0 tarseq_driver
+xload58 dload58 ck ckb swpload58 swnload58 avdd dvdd 0 0 tarseq_driver
 rload59 dsrc dload59 300
-xload59 dload59 ck ckb swpload59 swnload59 avdd dvdd 0 tarseq_driver
+xload59 dload59 ck ckb swpload59 swnload59 avdd dvdd 0 0 tarseq_driver
 rload60 dsrc dload60 300
-xload60 dload60 ck ckb swpload60 swnload60 avdd dvdd 0 tarseq_driver
+xload60 dload60 ck ckb swpload60 swnload60 avdd dvdd 0 0 tarseq_driver
 rload61 dsrc dload61 300
-xload61 dload61 ck ckb swpload61 swnload61 avdd dvdd 0 tarseq_driver
+xload61 dload61 ck ckb swpload61 swnload61 avdd dvdd 0 0 tarseq_driver
 rload62 dsrc dload62 300
-xload62 dload62 ck ckb swpload62 swnload62 avdd dvdd 0 tarseq_driver
+xload62 dload62 ck ckb swpload62 swnload62 avdd dvdd 0 0 tarseq_driver
 rload63 dsrc dload63 300
-xload63 dload63 ck ckb swpload63 swnload63 avdd dvdd 0 tarseq_driver
+xload63 dload63 ck ckb swpload63 swnload63 avdd dvdd 0 0 tarseq_driver
 rload64 dsrc dload64 300
-xload64 dload64 ck ckb swpload64 swnload64 avdd dvdd 0 tarseq_driver
+xload64 dload64 ck ckb swpload64 swnload64 avdd dvdd 0 0 tarseq_driver
 
 .control
 set num_threads=1

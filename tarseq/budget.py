@@ -177,9 +177,10 @@ def lsb_array_sigma_lsb(gm_id, width, length, mismatch):
 
 
 def avss_drop_lsb(gm_id):
-    """Carry error of the drawn array's AVSS drop, which the bias and LSB array do not see."""
+    """Carry error of the drop inside the drawn array's grid. The bias and the LSB array
+    join the collector bar, so they do not see it."""
     layout = core_netlist.layout_script()
-    drop = core_netlist.avss_return_ohm() * layout.ARRAY_CURRENT
+    drop = core_netlist.avss_grid_ohm() * layout.ARRAY_CURRENT
     return drop, LSB_PER_UNIT * gm_id * drop
 
 

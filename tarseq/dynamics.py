@@ -89,14 +89,14 @@ def iterations(folder, name):
     return int(found[0])
 
 
-def run_codes(folder, name, header, netlist, drive, ranks, codes, marks=(), tail=PERIOD):
+def run_codes(folder, name, header, netlist, drive, ranks, codes, marks=(), tail=PERIOD, saves=()):
     """The core playing a code a period from the first edge; the state before it is codes[-1]."""
     codes = np.asarray(codes)
     states = gates.cell_states(np.concatenate([codes[-1:], codes]), ranks)
     edges = [FIRST_EDGE + PERIOD * k for k in range(codes.size)]
     stop = edges[-1] + tail
     deck = model_blocks.replay_deck(f"steering core, {name}", header, netlist, drive, states, edges, stop, "sweep",
-                                    marks)
+                                    marks, saves)
     raw = benchrun.simulate(folder, name, deck, minutes=40)
     return raw, np.array(edges)
 
@@ -305,8 +305,10 @@ def main():
         ranks = sequence.ranks
 
         codes, moves = step_codes()
-        raw, edges = run_codes(folder, "steps", header, netlist, drive, ranks, codes)
+        raw, edges = run_codes(folder, "steps", header, netlist, drive, ranks, codes, saves=model_blocks.BOUNCE_SAVES)
         steps, lsb, delay = step_figures(raw, edges, moves)
+        full_scale = [(edges[index], edges[index + REST]) for name, _, _, index in moves if name == "full scale"]
+        bounce = model_blocks.bounce_uv(raw, raw["time"] * 1e9, full_scale)
         gap = same_die(raw, edges, moves, parameters, ranks, lsb)
         if gap > SAME_DIE_LSB:
             raise BenchError(f"the step run and the block runs differ by {gap:.4f} LSB: not the same die")
@@ -340,6 +342,7 @@ def main():
         "switching_delay_ns": f"{delay:.4f}",
         "lsb_mv": f"{lsb * 1e3:.5f}",
         "same_die_lsb": f"{gap:.5f}",
+        "bounce_uv": f"{bounce:.3f}",
     }
     for step in steps:
         if step.name == "full scale":

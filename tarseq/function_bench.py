@@ -66,7 +66,7 @@ aclock_or [d_clk_analog d_clk_window] d_clk clock_or
 avectors [d_clk_window {inputs}] vectors
 .model vectors d_source input_file="{vectors}"
 {benchrun.wrap(f"xdec d_clk {inputs} {units} {bits} sdo table_ok tarseq_decoder_logic output_high={{dvdd}} output_resistance=300")}
-{benchrun.wrap(f"xcore {units} {bits} clk iref outp outn avdd dvdd 0 tarseq_core")}
+{benchrun.wrap(f"xcore {units} {bits} clk iref outp outn avdd dvdd 0 0 tarseq_core")}
 
 .control
 set num_threads=1
@@ -127,7 +127,8 @@ def settling(raw, plan):
                  for edge, end, direction in plan.steps)
     drift = max(abs(rawfile.mean_over(times, level, end - 2 * SETTLED_WINDOW, end - SETTLED_WINDOW) - rests[direction])
                 for _, end, direction in plan.steps) / abs(lsb)
-    return settle, lsb, drift
+    bounce = model_blocks.bounce_uv(raw, times, [(edge, end) for edge, end, _ in plan.steps])
+    return settle, lsb, drift, bounce
 
 
 def code_run(folder, plan, header, netlist):
@@ -146,7 +147,7 @@ def settling_run(folder, plan, header, netlist, dvdd):
     codes = [code for _, code in plan.code_changes]
     states = gates.cell_states([codes[-1]] + codes, function_plan.ranks())
     text = model_blocks.replay_deck("steering core, settling run", header, netlist, drive, states, edges,
-                                    plan.stop, "sweep")
+                                    plan.stop, "sweep", saves=model_blocks.BOUNCE_SAVES)
     return benchrun.simulate(folder, "settling", text, minutes=30)
 
 
@@ -161,7 +162,7 @@ def main():
         decoder_w = decoder_power(folder / "decoder_activity.vcd")
 
         steps = function_plan.build_settling()
-        settle, lsb, drift = settling(settling_run(folder, steps, header, netlist, dvdd), steps)
+        settle, lsb, drift, bounce = settling(settling_run(folder, steps, header, netlist, dvdd), steps)
     except (KeyError, ValueError, OSError, subprocess.TimeoutExpired, BenchError, PowerError,
             rawfile.RawError, measure.MeasureError) as error:
         print(f"function: {error}", file=sys.stderr)
@@ -175,6 +176,7 @@ def main():
         "power_mw": f"{(power + decoder_w) * 1e3:.4f}",
         "lsb_mv": f"{lsb * 1e3:.5f}",
         "rest_drift_lsb": f"{drift:.5f}",
+        "bounce_uv": f"{bounce:.3f}",
         "table_ok": int(table_ok),
     })
     if misses:

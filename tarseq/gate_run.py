@@ -64,7 +64,7 @@ iref avdd iref 64u
 .nodeset v(iref)=1.2
 {data}
 {feeds}
-{benchrun.wrap(f"xcore {' '.join(inputs)} clk iref outp outn avdd dvdd 0 tarseq_core")}
+{benchrun.wrap(f"xcore {' '.join(inputs)} clk iref outp outn avdd dvdd 0 0 tarseq_core")}
 
 .control
 set num_threads=1

@@ -417,8 +417,8 @@ vclk clk_s 0 pulse({{dvdd}} 0 {DRIVER_FALL}n 100p 100p {PERIOD / 2 - 0.1}n {PERI
 rclk clk_s clk 300
 vdata data_s 0 pwl(0 {{dvdd}} {on_rise + PERIOD / 2}n {{dvdd}} {on_rise + PERIOD / 2 + 0.1}n 0)
 rdata data_s data 300
-xclock clk ck ckb avdd dvdd 0 tarseq_clock
-xdrv data ck ckb swp0 swn0 avdd dvdd 0 tarseq_driver
+xclock clk ck ckb avdd dvdd 0 0 tarseq_clock
+xdrv data ck ckb swp0 swn0 avdd dvdd 0 0 tarseq_driver
 .ic v(xdrv.mq)=0 v(xdrv.mqb)={{vdd}}
 
 .control
@@ -499,7 +499,7 @@ def fit_pattern():
     return np.array(states), edges
 
 
-def replay_deck(title, header, netlist, drive, states, edges, stop, raw, marks=()):
+def replay_deck(title, header, netlist, drive, states, edges, stop, raw, marks=(), saves=()):
     """Steering core and loads, every cell's gates replayed from the drive.
 
     The core and the loads are expanded as in the static decks, so a sample is the same
@@ -524,13 +524,31 @@ xload outp outn avdd 0 tarseq_load
 .control
 set num_threads=1
 set filetype=binary
-save time v(outp) v(outn)
+{benchrun.wrap(" ".join(("save time v(outp) v(outn)",) + tuple(saves)))}
 tran 10p {stop:.4f}n 0 {MAX_STEP}
 rusage all
 write {raw}.raw
 .endc
 .end
 """
+
+
+# The bias reference and the array's source rail, both inside the generated core
+BOUNCE_SAVES = ("v(xsteer.avss_bias)", "v(xsteer.avss_array)")
+
+
+def bounce_uv(raw, times, windows):
+    """Largest move of the voltage between the bias reference and the array's source rail
+    from its value at the start of each window (ns), in uV. The static grid drop between
+    the two is left out."""
+    gap = raw[BOUNCE_SAVES[0]] - raw[BOUNCE_SAVES[1]]
+    moves = []
+    for start, stop in windows:
+        inside = (times >= start) & (times <= stop)
+        if not inside.any():
+            raise BenchError(f"no time point between {start:g} and {stop:g} ns for the bounce")
+        moves.append(np.max(np.abs(gap[inside] - np.interp(start, times, gap))))
+    return float(max(moves)) * 1e6
 
 
 def dynamic_deck(header, netlist, drive):

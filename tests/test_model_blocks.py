@@ -330,7 +330,7 @@ def test_static_decks_expand_the_core_and_loads_in_one_order():
     ranks = list(range(1, 64))
     blocks = model_blocks.block_deck("header.spice", "cells.spice", 3.3)
     transfer = model_blocks.transfer_deck("header.spice", "cells.spice", ranks, model_blocks.inside_codes())
-    assert instances(blocks) == instances(transfer) == ["xsteer", "xloadp", "xloadn"]
+    assert instances(blocks) == instances(transfer) == ["xsteer", "xload"]
     assert "tarseq_steering_metered" in blocks and "tarseq_steering_metered" not in transfer
     points = len(model_blocks.block_points())
     assert f"dc vindex 0 {points - 1} 1" in blocks and f"dc vindex {points} {points + 127} 1" in blocks
