@@ -139,7 +139,15 @@ Pins
    * - AVSS
      - supply
      -
-     - Ground of both domains.
+     - Quiet ground. The source arrays, the bias with its decoupling and the
+       load capacitors return here, and it takes every substrate tap and
+       NMOS body.
+   * - DVSS
+     - supply
+     -
+     - Switching return of the drivers and the clock block (NMOS sources
+       only). Join it to AVSS off the converter, at the package or board
+       ground, and not through the core.
 
 Conversion timing
 -----------------

@@ -17,6 +17,8 @@ D_LINE_Y = 350
 HEAD = 480
 AVSS_STRAP = (4400, 5400)
 VBC_RAIL = 400
+SHIELD_MARGIN = 300
+SHIELD_Y = (600, 1300)
 
 # OUTP and OUTN run the full column on TopMetal1. At 4.4 um wide each is 0.9 ohm end to end, 0.2 % of the
 # 400 ohm load (--bus-ohm). The sheet resistance is the typical RPSQ of TopMetal1 in
@@ -30,7 +32,9 @@ LOAD_OHM = 400
 TRACK_WIDTH = 200
 TRACK_PITCH = 420
 PIVOT = 31
-FAN_X = 9000
+# The fan-out starts right of the OUTN bus. Under it, the D wires coupled 10 fF to OUTN against 0.3 fF to OUTP,
+# and each output step kicked every drain, whose slow recovery showed at the outputs for 20 ns.
+FAN_X = 11500
 
 # Below its drain channel the array's VBN bar, TopMetal1 straps and stack pads reach up to 1.4 um left of its
 # D pins, so only the D tracks come within 2.5 um of the right edge.
@@ -39,7 +43,7 @@ RIGHT_EDGE = FAN_X + PIVOT * TRACK_PITCH + EDGE_CLEARANCE
 
 # Origin of this block in the MSB array's coordinates, which puts the right edge on the array's left edge
 # (x = 0) and D0 on the array's D0 track at y = 133.60 um
-ARRAY_OFFSET = (-24520, 36420)
+ARRAY_OFFSET = (-27020, 36420)
 
 
 def tile_d_y(unit):
@@ -160,6 +164,17 @@ def draw(path):
         via("Via1", *vbc)
         pad("Metal2", *vbc)
         via("Via2", *vbc)
+        pad("Metal3", *vbc)
+        via("Via3", *vbc)
+
+        # AVSS shield on Metal3 between the SWN wire and the VBC rail, joined to the tap and the AVSS strap.
+        # Unshielded, the SWN crossings put 2 fF more on VBC than the SWP wires do, and a full-scale step
+        # left VBC 3 mV off for tens of ns, which the replica passed on to VBN.
+        shield_left = d_x - VBC_RAIL // 2 - SHIELD_MARGIN
+        box("Metal3", shield_left, y0 + SHIELD_Y[0], SWITCH_X + AVSS_STRAP[1], y0 + SHIELD_Y[1])
+        box("Metal3", SWITCH_X + AVSS_STRAP[0], y0 + TAP[0] - 50, SWITCH_X + AVSS_STRAP[1], y0 + SHIELD_Y[1])
+        for offset in (250, 750):
+            via("Via3", SWITCH_X + AVSS_STRAP[0] + offset, y0 + (SHIELD_Y[0] + SHIELD_Y[1]) // 2)
 
         # Shared drains of the cascode, joined over D
         bar_y = y0 + ACTIVE_Y + T_BAR_Y
@@ -179,12 +194,17 @@ def draw(path):
             pad("Metal5", x, stack_y, 620)
             via("TopVia1", x, stack_y, size=420)
 
-        # D line out to its column of the fan-out, then on Metal3 to its track
+        # D line out on Metal3 to its column of the fan-out and on to its track. An AVSS sheet on Metal2 keeps
+        # it off the SWN gate, the T strip and the OUTN strip below. Over the SWN gate, a full-scale step kicked
+        # each drain by about 1 mV, and the drains' recovery showed at the outputs for 20 ns.
         line_y, pin_y, column = tile_d_y(unit), track_y(unit), turn_x(unit)
         box("Metal1", d_x - 120, line_y - 250, d_x + 120, line_y + 250)
         via("Via1", d_x, line_y)
-        box("Metal2", d_x - 145, line_y - 130, column + 145, line_y + 130)
-        via("Via2", column, line_y)
+        pad("Metal2", d_x, line_y)
+        via("Via2", d_x, line_y)
+        box("Metal3", d_x - 145, line_y - 130, column + TRACK_WIDTH // 2, line_y + 130)
+        box("Metal2", d_x + 410, line_y - 250, FAN_X - 400, line_y + 250)
+        box("Metal2", SWITCH_X + AVSS_STRAP[0], tap_y, SWITCH_X + AVSS_STRAP[0] + 400, line_y)
         low, high = min(line_y, pin_y) - 145, max(line_y, pin_y) + 145
         middle = (low + high) // 2
         low, high = min(low, middle - 360), max(high, middle + 360)
@@ -196,11 +216,11 @@ def draw(path):
     # Rails and buses over the whole column
     column_top = UNITS * TILE_PITCH
     vbc_left = d_x - VBC_RAIL // 2
-    box("Metal3", vbc_left, 0, vbc_left + VBC_RAIL, column_top)
-    pin("Metal3", "VBC", vbc_left, 0, vbc_left + VBC_RAIL, 1000)
+    box("Metal4", vbc_left, 0, vbc_left + VBC_RAIL, column_top)
+    pin("Metal4", "VBC", vbc_left, 0, vbc_left + VBC_RAIL, 1000)
     avss_left, avss_right = SWITCH_X + AVSS_STRAP[0], SWITCH_X + AVSS_STRAP[1]
-    box("Metal3", avss_left, 0, avss_right, column_top)
-    pin("Metal3", "AVSS", avss_left, 0, avss_right, 1000)
+    box("Metal4", avss_left, 0, avss_right, column_top)
+    pin("Metal4", "AVSS", avss_left, 0, avss_right, 1000)
     for name, left in (("OUTP", 0), ("OUTN", OUTN_BUS_X)):
         box("TopMetal1", left, 0, left + BUS_WIDTH, column_top)
         pin("TopMetal1", name, left, column_top - 2000, left + BUS_WIDTH, column_top)

@@ -46,19 +46,20 @@ PARAMETERS = {
     "dynamics.model_residual_margin_db": "Model residual spur less the transistors'",
 }
 
-# What each bench simulates. "Extracted array" is the drawn MSB source array from its
-# extracted layout with every other analog block as a schematic.
+# What each bench simulates. "Drawn core" is the five drawn blocks (MSB sources and
+# switches, LSB array, bias, loads) from their extracted layouts, with the drivers and
+# the clock block as schematics.
 SOURCES = {
-    "function": "extracted array",
-    "linearity": "extracted array",
-    "full_scale": "extracted array",
-    "output_resistance": "extracted array",
+    "function": "drawn core",
+    "linearity": "drawn core",
+    "full_scale": "drawn core",
+    "output_resistance": "drawn core",
     "stress": "schematic",
-    "model_agreement": "model against extracted array",
+    "model_agreement": "model against drawn core",
     "spectrum": "model",
     "decoder": "logic (RTL)",
     "decoder_flow": "routed decoder",
-    "dynamics": "extracted array and model",
+    "dynamics": "drawn core and model",
 }
 
 # Logic rows are run once at tt, which stands for no corner or for the flow's own corners
@@ -82,29 +83,29 @@ class Figure:
 
 # Figures printed beside the rows, from the benches' logs
 PRINTED = [
-    Figure("function", "power_mw", "Power at 100 MS/s, full-scale steps", "mW", "extracted array and decoder"),
-    Figure("function", "power_analog_mw", "AVDD part of the power", "mW", "extracted array"),
+    Figure("function", "power_mw", "Power at 100 MS/s, full-scale steps", "mW", "drawn core and decoder"),
+    Figure("function", "power_analog_mw", "AVDD part of the power", "mW", "drawn core"),
     Figure("function", "power_decoder_mw", "DVDD part of the power (decoder, typical Liberty)", "mW",
            "synthesised decoder"),
-    Figure("function", "lsb_mv", "Differential LSB of the settling run", "mV", "extracted array"),
-    Figure("full_scale", "source_margin_v", "Unit source VDS − VDsat, worst unit", "V", "extracted array"),
+    Figure("function", "lsb_mv", "Differential LSB of the settling run", "mV", "drawn core"),
+    Figure("full_scale", "source_margin_v", "Unit source VDS − VDsat, worst unit", "V", "drawn core"),
     Figure("full_scale", "lsb_weight_error_pct", "LSB cell weight error against the mean MSB unit, worst cell", "%",
-           "extracted array"),
-    Figure("full_scale", "avss_drop_mv", "Drop on the source array's AVSS return", "mV", "extracted array"),
-    Figure("spectrum", "model_on_delay_ns", "Model on delay of the units from the CLK edge", "ns", "extracted array"),
-    Figure("spectrum", "model_off_delay_ns", "Model off delay of the units from the CLK edge", "ns", "extracted array"),
-    Figure("spectrum", "model_on_tau_ns", "Model on time constant of the units", "ns", "extracted array"),
-    Figure("spectrum", "model_off_tau_ns", "Model off time constant of the units", "ns", "extracted array"),
+           "drawn core"),
+    Figure("full_scale", "avss_drop_mv", "Drop on the source array's AVSS return", "mV", "drawn core"),
+    Figure("spectrum", "model_on_delay_ns", "Model on delay of the units from the CLK edge", "ns", "drawn core"),
+    Figure("spectrum", "model_off_delay_ns", "Model off delay of the units from the CLK edge", "ns", "drawn core"),
+    Figure("spectrum", "model_on_tau_ns", "Model on time constant of the units", "ns", "drawn core"),
+    Figure("spectrum", "model_off_tau_ns", "Model off time constant of the units", "ns", "drawn core"),
     *(Figure("dynamics", name, label, unit, source, ("tt",)) for name, label, unit, source in [
-        ("sfdr_dbc", "SFDR of the tone on transistors, sample 1", "dBc", "extracted array"),
+        ("sfdr_dbc", "SFDR of the tone on transistors, sample 1", "dBc", "drawn core"),
         ("ideal_sfdr_dbc", "SFDR of ideal 10-bit levels of the same codes", "dBc", "ideal levels"),
         ("model_sfdr_dbc", "SFDR of the model on the same codes", "dBc", "model"),
-        ("tone_mhz", "Tone frequency of the transistor run", "MHz", "extracted array"),
-        ("carry_511_up_settle_ns", "Settling of the 511 to 512 carry to 0.5 LSB", "ns", "extracted array"),
-        ("carry_511_up_glitch_pvs", "Glitch impulse of the 511 to 512 carry", "pV·s", "extracted array"),
-        ("carry_511_down_glitch_pvs", "Glitch impulse of the 512 to 511 carry", "pV·s", "extracted array"),
-        ("carry_15_up_glitch_pvs", "Glitch impulse of the 15 to 16 carry", "pV·s", "extracted array"),
-        ("carry_15_down_glitch_pvs", "Glitch impulse of the 16 to 15 carry", "pV·s", "extracted array"),
+        ("tone_mhz", "Tone frequency of the transistor run", "MHz", "drawn core"),
+        ("carry_511_up_settle_ns", "Settling of the 511 to 512 carry to 0.5 LSB", "ns", "drawn core"),
+        ("carry_511_up_glitch_pvs", "Glitch impulse of the 511 to 512 carry", "pV·s", "drawn core"),
+        ("carry_511_down_glitch_pvs", "Glitch impulse of the 512 to 511 carry", "pV·s", "drawn core"),
+        ("carry_15_up_glitch_pvs", "Glitch impulse of the 15 to 16 carry", "pV·s", "drawn core"),
+        ("carry_15_down_glitch_pvs", "Glitch impulse of the 16 to 15 carry", "pV·s", "drawn core"),
     ]),
 ]
 
@@ -559,7 +560,7 @@ def draw(data, limits_by_row, output):
                 axes.axhline(sign * limits_by_row[kind], color="#d62728", linewidth=0.6, linestyle="--")
         axes.set_ylabel(f"{kind.upper()} (LSB)")
     inl_axes.legend(loc="upper right", fontsize=7, ncol=2)
-    inl_axes.set_title(f"Static linearity, extracted array, {worst.where} (largest INL of the run)")
+    inl_axes.set_title(f"Static linearity, drawn core, {worst.where} (largest INL of the run)")
     dnl_axes.set_xlabel("code")
     dnl_axes.set_xlim(0, codes[-1])
     save(figure, "linearity.png")
@@ -578,7 +579,7 @@ def draw(data, limits_by_row, output):
         axes.set_xlabel("time from the CLK edge (ns)")
         axes.legend(loc="upper right", fontsize=7)
     axes_pair[0].set_ylabel("error (LSB)")
-    figure.suptitle("Full-scale steps of the whole circuit, extracted array, 0.5 LSB band shaded", fontsize=8)
+    figure.suptitle("Full-scale steps of the whole circuit, drawn core, 0.5 LSB band shaded", fontsize=8)
     save(figure, "settling.png")
 
     # Spectrum of the model
@@ -608,7 +609,7 @@ def draw(data, limits_by_row, output):
     inl_axes.plot(agreement["code"], agreement["model_inl_lsb"], "o", color="#1f77b4", markersize=2, label="model")
     inl_axes.set_ylabel("INL (LSB)")
     inl_axes.legend(loc="upper right", fontsize=7)
-    inl_axes.set_title(f"Model and extracted array at {agreement['code'].size} codes, tt sample 1")
+    inl_axes.set_title(f"Model and drawn core at {agreement['code'].size} codes, tt sample 1")
     difference_axes.plot(agreement["code"], agreement["model_inl_lsb"] - agreement["transistor_inl_lsb"], ".",
                          color="#1f77b4", markersize=2)
     difference_axes.set_ylabel("model − tr. (LSB)")

@@ -55,7 +55,7 @@ def test_drawn_pins():
     if not GDS.exists():
         pytest.skip(f"{GDS.relative_to(ROOT)} is missing: run layout/tarseq_msb_switches.py")
     layout = script()
-    drains = pins(GDS, (50, 25))
+    drains = {name: place for name, place in pins(GDS, (50, 25)).items() if name.startswith("D")}
     assert sorted(drains) == sorted(f"D{unit}" for unit in range(layout.UNITS))
     assert {x for x, _ in drains.values()} == {layout.RIGHT_EDGE - 200}
     heights = [drains[f"D{unit}"][1] for unit in range(layout.UNITS)]
@@ -72,7 +72,8 @@ def test_drain_pins_meet_the_array():
     if not GDS.exists() or not ARRAY_GDS.exists():
         pytest.skip("both blocks must be drawn")
     dx, dy = script().ARRAY_OFFSET
-    ours, theirs = pins(GDS, (50, 25)), pins(ARRAY_GDS, (50, 25))
+    ours = {name: place for name, place in pins(GDS, (50, 25)).items() if name.startswith("D")}
+    theirs = pins(ARRAY_GDS, (50, 25))
     for name, (x, y) in ours.items():
         # Our pin ends at the edge where the array's begins, both 0.4 um long
         assert (x + dx + 400, y + dy) == theirs[name]
