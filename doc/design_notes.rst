@@ -92,6 +92,52 @@ Source margin read from device names
    held at the mean drain voltage. On the schematic it gives the old probe's
    figures to five digits.
 
+Drawn steering core
+-------------------
+
+The figures below come from the dynamics bench's step run at tt on mismatch
+sample 1, replayed with the gate waveforms of one whole-circuit run, where one
+block of the extracted core at a time was changed (own runs on commits df21e5e
+and 9d4fe0d). The bench holds the rested levels of that run to the static
+levels of its block runs within 0.02 LSB (same_die_lsb).
+
+Switch gate wires kicked VBC
+   Once the switch block was drawn, the bench stopped at a same-die gap of
+   0.085 LSB. Each SWN wire crossed under the Metal3 VBC rail and no SWP wire
+   did, so the SWN wires coupled 6.0 fF to VBC against 3.8 fF for SWP. A
+   full-scale step moves every SWP and SWN by 3.3 V, which left VBC 3 mV off
+   20 ns later, and the replica's cascode passed that on to VBN (30 µV, about
+   0.1 LSB at full scale) for tens of ns. With the switch schematic in place of
+   its extraction the gap was 0.006 LSB, and with the bias, LSB array or loads
+   as schematics it stayed at 0.08 to 0.10 LSB. VBC now runs on Metal4 over an
+   AVSS shield on Metal3 where the SWN wires pass. SWN and SWP couple 3.7 and
+   4.0 fF to VBC, and the gap fell to 0.030 LSB.
+
+Switch gate wires kicked the drains
+   The drains still crept after steps to mid codes, 0.37 LSB at OUTP between 5
+   and 10 ns after the 0 to 511 step. Each D wire left its tile on Metal2 over
+   the SWN gate, the T strip and the OUTN strip (12.7 fF from the D nets to the
+   SWN nets), so the SWN edge kicked every drain by about 1 mV. Moving the
+   switch block's coupling capacitors to AVSS in turn found it: the D-to-D
+   capacitors alone left the gap at 0.029 LSB, while all other capacitors of
+   the D nets took it to 0.005 LSB. The D wire now runs on Metal3 over an AVSS
+   sheet on Metal2, and the fan-out starts right of the OUTN bus. D to SWN is
+   3.7 fF, and the gap is 0.014 LSB.
+
+Drain coupling between units (review W5)
+   The question was whether the drain tracks need shields between units. The
+   dynamics bench's step run was repeated on the drawn core of commit 9d4fe0d
+   (tt, sample 1, one gate drive), once as extracted and once with every
+   capacitor between two units' drain nets moved to AVSS, one to each net with
+   its value, so that each net keeps its total capacitance: 2,082 capacitors
+   and 10.6 pF, in the array's channel and the switch block's fan-out. The
+   coupling adds −0.004 LSB·ns to the glitch of the 511 to 512 carry (2.485
+   against 2.489 LSB·ns) and +0.084 LSB·ns to that of 512 to 511 (−2.317
+   against −2.401), well under the 0.5 LSB·ns at which we would shield the
+   tracks, so no shields were drawn. The 15 to 16 carry moves by 0.10 and
+   0.11 LSB·ns. The mid-scale step from 256 to 768 moves most, by 0.72 LSB·ns
+   (−1.53 against −0.81), and no row judges it.
+
 Driver and clock
 ----------------
 

@@ -249,8 +249,8 @@ Review of the built specification
 The built converter was read again once it signed off, with the serial port,
 the model and the flow tried on cases of their own, and the plan beyond the
 specification was read against it (cases P1 to P5). This part came with the
-repairs below. W4, W6, W7, W8 and P4 are taken by later parts of the plan and
-stand on the pending list until then.
+repairs below. W4 came with the drawn steering core. W6, W7, W8 and P4 are
+taken by the modes part and stand on the pending list until then.
 
 .. list-table::
    :header-rows: 1
@@ -308,9 +308,16 @@ stand on the pending list until then.
      - AVSS is one ideal node for the clock tree, the drivers, the bias and
        the array, and the bias's decoupling returns to the bias's AVSS.
      - Serious
-     - Taken by the drawn steering core with its quiet return, the next part
-       of the plan.
-     - Not built here; on the pending list
+     - The drawn steering core part: the drivers and the clock block return
+       on a pin of their own, DVSS, which reaches only NMOS sources, while
+       the substrate taps and every NMOS body stay on AVSS. The bias, with
+       its decoupling, and the LSB array join the array's collector bar
+       over their drawn returns, so VBN is referred to the rail the unit
+       sources sit on. The generated core wires each return's resistance,
+       with an estimate for the switching return and for the LSB array's
+       join until they are drawn.
+     - bounce_uv of the function bench's settling run (every corner) and of
+       the dynamics bench; RUNREF
    * - W5
      - Only the full-scale step was timed, which moves every drain together
        and hides the coupling between drain tracks.
@@ -318,8 +325,13 @@ stand on the pending list until then.
      - The dynamics bench times the 511 to 512 and 15 to 16 carries and a
        mid-scale step (256 to 768) each way on the extracted array, with
        settling to 0.5 LSB and glitch impulse. The carries' glitches came to
-       about 1 pV·s, so no shields were drawn between the tracks.
-     - dynamics bench (carry_511_*, carry_15_*, mid_scale_* figures)
+       about 1 pV·s, so no shields were drawn between the tracks. With the
+       whole steering core drawn, the capacitors between units' drain nets
+       were moved to AVSS in a second step run, and they add at most 0.084
+       LSB·ns to the 511 to 512 carry's glitch, under the 0.5 LSB·ns at which
+       the tracks would be shielded (design notes).
+     - dynamics bench (carry_511_*, carry_15_*, mid_scale_* figures); the
+       two step runs of the design notes on commit 9d4fe0d
    * - W6
      - The 27 C measurement is ideal, while a tester must resolve about 8 µV
        on the load to rank the units.
