@@ -308,10 +308,11 @@ point gives Typ alone. The Limit column holds the locked limits of the
 sign-off, and a stretch row gates nothing. The Source column says what was
 simulated.
 
-* Extracted array: transistors, with the drawn MSB source array from its
-  extracted layout (capacitance only, with the resistance of its drawn AVSS
-  return in series) and every other analog block as a schematic with estimated
-  wire loads. Where a bench needs the decoder, it runs in ngspice through
+* Drawn core: transistors, with the five drawn blocks (MSB sources and
+  switches, LSB array, bias, loads) from their extracted layouts (capacitance
+  only, with the resistance of the drawn AVSS returns in series) and the
+  drivers and clock block as schematics with estimated wire loads, on their own
+  switching return. Where a bench needs the decoder, it runs in ngspice through
   d_cosim.
 * Schematic: the driver and clock block as schematics.
 * Model: the real-number model, with its parameters from block runs at the
@@ -330,7 +331,7 @@ Dynamic performance
 -------------------
 
 The dynamics bench times the converter on transistors at tt, on mismatch sample
-1, with the drawn array extracted. A whole-circuit run of four CLK cycles gives
+1, with the drawn core extracted. A whole-circuit run of four CLK cycles gives
 every cell's switch-gate waveforms, and the steering core and loads then replay
 them at reltol 1e-4. The table below gives its figures at the corner and
 sample of the run named at the head of this datasheet.
@@ -416,14 +417,14 @@ Typical performance curves
 
    Static INL and DNL of the sample with the largest INL of the run, in the
    natural order and after programming, with the 0.75 LSB limits dashed.
-   Extracted array.
+   Drawn core.
 
 .. figure:: datasheet/settling.png
 
    Full-scale steps of the whole circuit at the three corners, each followed by
    100 ns with CLK stopped. The error is in the LSB of each corner's own rested
    span, from the rising CLK edge, and the legend gives each step's settling
-   time to 0.5 LSB. Extracted array.
+   time to 0.5 LSB. Drawn core.
 
 .. figure:: datasheet/spectrum.png
 
@@ -434,7 +435,7 @@ Typical performance curves
 
    Static INL of the model and of the transistors at three codes of every MSB
    segment (0, 7 and 15 within the segment), at tt, sample 1. Model against
-   extracted array.
+   drawn core.
 
 .. figure:: tarseq_msb_sources.png
 

@@ -124,6 +124,56 @@ Switch gate wires kicked the drains
    sheet on Metal2, and the fan-out starts right of the OUTN bus. D to SWN is
    3.7 fF, and the gap is 0.014 LSB.
 
+The worst DNL rose to 0.590 LSB
+   With every block drawn, the linearity bench's worst DNL rose from 0.455 to
+   0.590 LSB (slow_cold, sample 2 where it was sample 4). The drawn blocks
+   bring their dummies into the netlist, and the kit draws each device's
+   mismatch in the order of expansion, so each sample is another die: every
+   one of the ten slow_cold samples prints another sentinel current (sample 1,
+   for one, 31.822 µA against 32.305 µA in a slow_cold linearity run of
+   41f83a2 on this machine). On the new sample 2 the LSB array's error at the
+   worst carry (code 80) is −0.275 LSB, 2.6 times the budget's σ of 0.105 LSB,
+   where the old sample 2 had +0.148 LSB. Over the ten samples that error, each
+   at its sample's worst carry, has a mean of −0.04 LSB and a spread of 0.12
+   LSB, against +0.08 and 0.07 LSB before. The worst DNL keeps 21 % of the
+   limit, where the budget asks 20 %.
+
+Units turned off slower than they turned on
+   With the switch block drawn, the model's SFDR at fast_hot fell from 82.2 to
+   73.8 dBc at worst, its largest spur the second harmonic, because the units'
+   fitted off time constant grew 6 % above the on one (0.384 against 0.363 ns
+   at fast_hot, where only the array drawn gave 0.347 for both). At first the
+   OUTN bus carried 19 fF more than OUTP, most of it from the AVSS shields and
+   strap under it. The AVSS strap now runs right of the OUTN bus and an AVSS
+   plate lies under each bus, so both outputs carry 83.5 fF, and the SWP wires
+   are shielded from the OUTP bus. Neither moved the asymmetry: in the dynamic
+   block run at tt the on and off time constants stayed at 0.448 and 0.462 ns.
+   Moving classes of the switch block's capacitors to AVSS then put it on the
+   gate wires: without the gate wires' coupling to other nets the two came to
+   0.458 and 0.455 ns, and without any wiring capacitance to 0.417 and 0.417
+   ns, while the outputs', T nodes' and drains' coupling left it at 18, 7 and
+   6 ps. The SWN head and wire sit beside the T and D strips at the bottom of
+   each tile, where the SWP head has no counterpart (SWN couples 7.6 fF to the
+   T nodes and 3.7 fF to the drains, SWP 1.8 and 0.1 fF). A tile whose two gate
+   heads mirror each other about the cascode would remove it. That was not
+   drawn here, and the SFDR row keeps 12 dB of margin.
+
+Carry glitches doubled with the LSB array drawn
+   With every block drawn, the glitch of the 511 to 512 carry came to 2.49
+   LSB·ns against 1.16 with only the array drawn, and the residual spur of the
+   dynamics bench's tone rose from −84.05 to −77.99 dBc (limit −62). Step runs
+   on one gate drive, with one block at a time put back as its schematic, put
+   it on the LSB array: with its schematic the carries' glitches fall to 0.99
+   and −1.10 LSB·ns, while the switch schematic leaves them at 2.33 and −2.38.
+   The drawn LSB array's drain nets carry 26 to 28 fF each, against 5 to 10 fF
+   estimated, with 12.5 fF between the drains of bits 2 and 3 and 11.9 fF from
+   VBC to the drain of the split quarter. Equalising the switch block's drain
+   wiring (8.8 to 42.3 fF across the units) moved the carries' glitches by
+   less than 0.01 LSB·ns, and taking the switch block's gate-to-output
+   capacitors to AVSS by at most 0.23 LSB·ns. No row judges the glitch, and
+   the residual spur keeps 16 dB of margin, so the LSB array was left as
+   drawn.
+
 Drain coupling between units (review W5)
    The question was whether the drain tracks need shields between units. The
    dynamics bench's step run was repeated on the drawn core of commit 9d4fe0d

@@ -66,6 +66,18 @@ RETURN_WIDTH = 10000
 RETURN_LENGTH = 4000
 
 
+# Origin of this block in the MSB array's coordinates: right of the array's VBN bar, level with its bottom row
+ARRAY_PLACEMENT = (135600, 0)
+
+
+def group_offset_um():
+    """Centre of the quarter group from the MSB array's centre, in um, at ARRAY_PLACEMENT."""
+    array_centre = 9 * PITCH
+    x = ARRAY_PLACEMENT[0] + GRID / 2 * PITCH - array_centre
+    y = ARRAY_PLACEMENT[1] + GRID / 2 * PITCH - array_centre
+    return round(x / 1000, 2), round(y / 1000, 2)
+
+
 def bit_centroids():
     """{bit: (x, y)} in um, the centroid of each bit's quarters relative to the centre of the group."""
     centre = GRID / 2

@@ -17,8 +17,12 @@ D_LINE_Y = 350
 HEAD = 480
 AVSS_STRAP = (4400, 5400)
 VBC_RAIL = 400
-SHIELD_MARGIN = 300
 SHIELD_Y = (600, 1300)
+PLATE_LEFT = 500
+BALANCE_TOP = 1950
+SWP_PLATE = (2810, 3500)
+# AVSS rail on Metal4, right of the OUTN bus so that it does not load OUTN alone
+AVSS_RAIL = (10600, 11100)
 
 # OUTP and OUTN run the full column on TopMetal1. At 4.4 um wide each is 0.9 ohm end to end, 0.2 % of the
 # 400 ohm load (--bus-ohm). The sheet resistance is the typical RPSQ of TopMetal1 in
@@ -167,14 +171,20 @@ def draw(path):
         pad("Metal3", *vbc)
         via("Via3", *vbc)
 
-        # AVSS shield on Metal3 between the SWN wire and the VBC rail, joined to the tap and the AVSS strap.
-        # Unshielded, the SWN crossings put 2 fF more on VBC than the SWP wires do, and a full-scale step
-        # left VBC 3 mV off for tens of ns, which the replica passed on to VBN.
-        shield_left = d_x - VBC_RAIL // 2 - SHIELD_MARGIN
-        box("Metal3", shield_left, y0 + SHIELD_Y[0], SWITCH_X + AVSS_STRAP[1], y0 + SHIELD_Y[1])
+        # AVSS plate on Metal3 over the SWN wire, under the VBC rail and both buses, joined to the tap and to
+        # the AVSS strap. Unshielded, the SWN crossings put 2 fF more on VBC than the SWP wires do, and a
+        # full-scale step left VBC 3 mV off for tens of ns, which the replica passed on to VBN. Under OUTP
+        # the plate reaches up to BALANCE_TOP, so that OUTP sees as much AVSS as OUTN does over the D sheet.
+        box("Metal3", PLATE_LEFT, y0 + SHIELD_Y[0], FAN_X - 400, y0 + SHIELD_Y[1])
+        box("Metal3", PLATE_LEFT, y0 + SHIELD_Y[0], d_x - 145 - 215, y0 + BALANCE_TOP)
         box("Metal3", SWITCH_X + AVSS_STRAP[0], y0 + TAP[0] - 50, SWITCH_X + AVSS_STRAP[1], y0 + SHIELD_Y[1])
-        for offset in (250, 750):
-            via("Via3", SWITCH_X + AVSS_STRAP[0] + offset, y0 + (SHIELD_Y[0] + SHIELD_Y[1]) // 2)
+        via("Via3", sum(AVSS_RAIL) // 2, y0 + sum(SHIELD_Y) // 2)
+
+        # The same over the SWP wire, joined at the left edge. Under the OUTP bus alone, the SWP wires coupled
+        # 7 fF to OUTP against 2.4 fF from SWN to OUTN, and the units turned off 15 ps slower than they
+        # turned on.
+        box("Metal3", PLATE_LEFT, y0 + SWP_PLATE[0], d_x - VBC_RAIL // 2 - 210, y0 + SWP_PLATE[1])
+        box("Metal3", PLATE_LEFT, y0 + SHIELD_Y[0], PLATE_LEFT + 400, y0 + SWP_PLATE[1])
 
         # Shared drains of the cascode, joined over D
         bar_y = y0 + ACTIVE_Y + T_BAR_Y
@@ -218,9 +228,8 @@ def draw(path):
     vbc_left = d_x - VBC_RAIL // 2
     box("Metal4", vbc_left, 0, vbc_left + VBC_RAIL, column_top)
     pin("Metal4", "VBC", vbc_left, 0, vbc_left + VBC_RAIL, 1000)
-    avss_left, avss_right = SWITCH_X + AVSS_STRAP[0], SWITCH_X + AVSS_STRAP[1]
-    box("Metal4", avss_left, 0, avss_right, column_top)
-    pin("Metal4", "AVSS", avss_left, 0, avss_right, 1000)
+    box("Metal4", AVSS_RAIL[0], 0, AVSS_RAIL[1], column_top)
+    pin("Metal4", "AVSS", AVSS_RAIL[0], 0, AVSS_RAIL[1], 1000)
     for name, left in (("OUTP", 0), ("OUTN", OUTN_BUS_X)):
         box("TopMetal1", left, 0, left + BUS_WIDTH, column_top)
         pin("TopMetal1", name, left, column_top - 2000, left + BUS_WIDTH, column_top)

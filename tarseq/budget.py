@@ -184,6 +184,20 @@ def avss_drop_lsb(gm_id):
     return drop, LSB_PER_UNIT * gm_id * drop
 
 
+# Linear gradient of the unit current, in % per mm, at which the LSB array's placement is stated
+GRADIENT_PCT_PER_MM = 1.0
+
+
+def lsb_gradient_lsb(gradient=GRADIENT_PCT_PER_MM):
+    """Error of the LSB array's 15 LSB against the array's mean under a linear gradient.
+
+    The units' four quarters cancel a linear gradient, so the array's mean sits at its
+    centre, while the LSB array sees the gradient at its own centre."""
+    x, y = core_netlist.layout_script("tarseq_lsb_array").group_offset_um()
+    distance = float(np.hypot(x, y))
+    return distance, 15 * gradient / 100 * distance / 1000
+
+
 def worst_dnl_lsb(unit_sigma, lsb_sigma, trials=2000, seed=13):
     """Median over trials of the worst carry DNL over SAMPLES samples, in LSB.
 
@@ -256,6 +270,9 @@ def main(argv=None):
     lsb_sigma = lsb_array_sigma_lsb(gm_id, width, length, mismatch)
     drop, drop_lsb = avss_drop_lsb(gm_id)
     print(f"LSB array sigma at a carry, quarters only = {lsb_sigma:.4f} LSB")
+    distance, gradient_lsb = lsb_gradient_lsb()
+    print(f"LSB array {distance:.1f} um from the array's centre: {gradient_lsb:.4f} LSB off the array's mean "
+          f"at a gradient of {GRADIENT_PCT_PER_MM:g} %/mm, in every sample at every carry")
     print(f"AVSS drop of the drawn array = {drop * 1e3:.4f} mV, {drop_lsb:.4f} LSB at every carry")
     dnl = worst_dnl_lsb(sigma, lsb_sigma)
     dnl_scale = scale_for_dnl(args.dnl_target, gm_id, width, length, mismatch)

@@ -25,3 +25,11 @@ def test_area_factor_of_a_pelgrom_figure():
     # sigma falls as 1 / sqrt(area): half the sigma takes four times the area
     assert budget.area_factor(0.5, lambda root: 1.0 / root) == pytest.approx(4.0, rel=1e-6)
     assert budget.area_factor(2.0, lambda root: 1.0 / root) == pytest.approx(0.25, rel=1e-6)
+
+
+def test_lsb_array_gradient_error_scales_with_the_gradient():
+    distance, one = budget.lsb_gradient_lsb(1.0)
+    _, two = budget.lsb_gradient_lsb(2.0)
+    assert 50 < distance < 200
+    assert two == pytest.approx(2 * one)
+    assert one == pytest.approx(15 * 0.01 * distance / 1000)

@@ -140,7 +140,33 @@ crossings outside CI are in doc/crossings.rst.
 
 ![Drawn MSB source array](doc/tarseq_msb_sources.png)
 
-## Drawn source array
+## Drawn blocks
+
+Five of the seven analog blocks are drawn, each by a short KLayout script in layout/ with the
+kit's PCells, and `make layout` draws them all into build/gds. Each has its own configuration
+of kind analog in signoff/ with DRC (the kit's KLayout deck), LVS, extraction and one row on
+the block alone, and the benches of signoff/tarseq.toml simulate their extracted netlists
+(capacitance only). The drivers and the clock block are still schematics with estimated wire
+loads. The figures are from the clean-clone run of RUNCOMMIT, each row the worst of its corners
+and samples.
+
+| Block | Size, µm | Area, µm² | Wiring, fF | LVS | Row of its own configuration | Limit | Worst (where) |
+|---|---|---|---|---|---|---|---|
+| tarseq_msb_sources | 134.6 × 164.3 | 22,103 | 12,197 | 252 devices, 65 ports | unit_error, LSB | ≤ 0.75 | 0.337 (slow_cold, sample 8) |
+| tarseq_msb_switches | 27.0 × 220.9 | 5,969 | 1,181 | 189 devices, 193 ports | switch_cell_rout, MΩ | ≥ 128 | 3,941 (slow_cold) |
+| tarseq_lsb_array | 48.6 × 40.3 | 1,955 | 136 | 24 devices, 13 ports | lsb_weights, LSB | ≤ 0.14 | 0.094 (slow_cold, sample 1) |
+| tarseq_bias | 98.5 × 77.4 | 7,625 | 231 | 30 devices, 5 ports | bias_unit, % | ≤ 2 | 0.95 (slow_cold, sample 1) |
+| tarseq_load | 57.2 × 45.4 | 2,596 | 36 | 6 devices, 4 ports | load_match, % | ≤ 1.3 | 0.93 (slow_cold, sample 9) |
+
+The five rows are the project's own, and each configuration gives the reason for its limit.
+switch_cell_rout asks one cell for 64 times the specification's 2 MΩ, since 64
+unit-equivalents share the output. lsb_weights holds each LSB bit against the block's own mean
+quarter to the error budget's 0.14 LSB. bias_unit is the current that VBN and VBC set in a
+unit, off 16 µA, with 2 % of the full-scale window. load_match is the difference of the two
+loads. The kit gives rppd a sheet mismatch that leaves the two 23.6 µm² loads a σ of about
+0.44 % however they are placed, so its limit is three times that.
+
+### MSB source array
 
 `make layout` runs layout/tarseq_msb_sources.py with the kit's nmosHV PCell and writes
 build/gds/tarseq_msb_sources.gds. The 252 quarters sit on a 16 × 16 grid inside a full ring
@@ -150,14 +176,76 @@ quadratic one. The radial part is left as a static error, which the 27 C measure
 so the AFPS order compensates it in the INL but not in the DNL. The four corner sites are
 spare dummies. Each quarter's drain runs on its own Metal3 track, the full height of its
 column, to a Metal4 channel where the unit's four tracks join on pin Du. AVSS returns
-through TopMetal1 column straps and a collector bar to the AVSS pin, where the bias and
-the LSB array return too. tests/test_layout.py reads the GDS and checks the placement,
-which LVS cannot see.
+through TopMetal1 column straps and a collector bar to the AVSS pin. tests/test_layout.py
+reads the GDS and checks the placement, which LVS cannot see. The array has 12.2 pF of
+extracted wiring, about 341 fF on each D port, most of it coupling between neighbouring
+drain tracks, and its planted layout fault is caught by LVS.
 
-The array's AVSS metal is left out of the capacitance-only extraction, so the generated
-core puts 0.0895 Ω in series with the array's AVSS: the strap to the pin (0.2 squares of
-TopMetal1 at 0.018 Ω/sq) plus the largest further drop in the grid, taken as if every
-unit saw it. At 1.0 mA that is 0.090 mV, 0.0064 LSB at every MSB carry at slow_cold.
+![Drawn MSB source array](doc/tarseq_msb_sources.png)
+
+### Switches
+
+Each of the 63 cells is one tile repeated by a loop: a single diffusion holding the OUTP
+switch, the two-finger cascode and the OUTN switch, with its own tap. The OUTP and OUTN buses
+run the column on TopMetal1, 4.4 µm wide (0.9 Ω end to end, 0.2 % of the load), and every
+tile reaches them through the same via stack. The D pins sit on the block's right edge on
+Metal4 at the array's 0.42 µm track pitch and in its order, so the two blocks abut at the
+array's drain channel with no crossing, and the tracks fan out to the tiles without crossing
+on any layer. VBC runs on Metal4 over an AVSS shield where the SWN wires pass, and the D wires
+leave the tiles on Metal3 over an AVSS sheet, because both the VBC rail and the drains were
+kicked by the gate wires in the first drawing (design notes). tests/test_switch_layout.py
+checks the pin order, the pitch and the abutment with the array. A planted layout fault, the
+OUTN stack of unit 31 one TopVia1 short of its bus (tests/faults/layout_switch_output.patch),
+is caught by LVS in signoff/msb_switches.toml.
+
+![Drawn switch block](doc/tarseq_msb_switches.png)
+
+### LSB array
+
+The LSB array's four quarters sit on sites of the MSB array's pitch and drawing, inside a ring
+of dummies: bit 3 on the diagonal, so its two quarters centre on the group, bit 2 and the
+quarter shared by bits 0 and 1 on the other two sites. The eight cascodes that split the
+shared quarter are drawn alike in one column between dummies. The block sits at the array's
+edge, and the error budget takes its offset from the array's centre as part of the LSB
+array's error at a carry, which the 27 C measurement does not see. tests/test_lsb_layout.py
+checks the grid and the centroids.
+
+![Drawn LSB array](doc/tarseq_lsb_array.png)
+
+### Bias and loads
+
+The bias's 16 replica quarters and the cascode branch's four sit on the array's site pitch
+and orientation inside a ring of dummies, with the cascodes, the PMOS mirror, the VBC diode
+and the rppd above them. The two 2 pF MIM capacitors of VBN and VBC have their bottom plates on
+the replica's AVSS, whose TopMetal1 pin continues the array's collector bar on the side that
+faces the array. Each load is two parallel rppd segments, interleaved with the other load's
+pair between end dummies, and the two 1 pF MIMs sit side by side with mirrored feeds.
+
+![Drawn bias](doc/tarseq_bias.png)
+
+![Drawn loads](doc/tarseq_load.png)
+
+### Returns
+
+The core has two grounds. AVSS is the quiet one: the source arrays, the bias with its
+decoupling and the load capacitors return on it, and it takes every substrate tap and NMOS
+body. DVSS is the switching return of the drivers and the clock block and reaches only their
+NMOS sources. The capacitance-only extraction leaves the return metal out, so the generated
+core (tarseq/core_netlist.py) wires each drawn return as a resistor:
+
+| Return | Ω | From |
+|---|---|---|
+| Array's grid, the largest drop taken as if every unit saw it | 0.0859 | layout/tarseq_msb_sources.py |
+| Array's strap from its collector bar to the AVSS pin | 0.0036 | layout/tarseq_msb_sources.py |
+| Bias, from the collector bar to the replica's sources | 0.2264 | layout/tarseq_bias.py |
+| LSB array, from the collector bar to its farthest quarter | 0.1313 | layout/tarseq_lsb_array.py, with 0.018 Ω estimated for the join |
+| DVSS, drivers and clock block | 0.18 | estimated: TopMetal1 10 µm wide along a row of about 100 µm |
+
+The bias and the LSB array join the array's collector bar, so VBN and its decoupling are
+referred to the rail the unit sources sit on, and the 1.0 mA of the array crosses only the
+grid between them (0.086 mV, 0.006 LSB at every carry at slow_cold). The function bench's
+settling run and the dynamics bench print the largest move of the voltage between the bias's
+AVSS and the array's sources during the full-scale steps (bounce_uv): BOUNCE.
 
 ## Real-number model
 
@@ -286,7 +374,10 @@ limit) 13.5 µm². We drew 21.2 µm², because the 14.1 µm² of the first cut r
 on the extracted array at slow_cold (design notes). Intrinsic accuracy for an INL
 of 0.75 LSB at 99.7 % yield, found by Monte Carlo of the natural order, needs a unit σ of
 0.056 LSB, or 85.8 µm² a unit, 4.0 times the drawn area (run of `make budget` on commit
-d317db9).
+d317db9). The LSB array sits at the array's edge, its quarters 98.7 µm from the array's
+centre, while each unit's four quarters cancel a linear gradient. A current gradient of
+1 %/mm therefore puts the LSB array's 15 LSB 0.015 LSB off the array's mean at every carry,
+which the 27 C measurement does not see (`make budget` on commit BUDGETCOMMIT).
 
 The worst DNL of the CI run breaks down as follows (linearity bench, slow_cold sample 4,
 the carry to code 32, whose unit is switched second):
