@@ -2,8 +2,8 @@ Tarseq 10-bit 100 MS/s current-steering DAC
 ============================================
 
 Every table and plot below comes from one sign-off run, the ``signoff run
-signoff/tarseq.toml`` inside the ``.ci/run`` of commit 41f83a2 on a clean clone
-(8-core machine, 21 December 2026), unless its caption names another source.
+signoff/tarseq.toml`` inside the ``.ci/run`` of commit c5d3632 on a clean clone
+(8-core machine, 22 December 2026), unless its caption names another source.
 
 Description
 -----------
@@ -346,59 +346,61 @@ sample of the run named at the head of this datasheet.
      - Glitch, LSB·ns
      - Glitch peak, LSB
    * - 0 to 1023
-     - 4.44
-     - reference
-     - reference
-     - reference
-   * - 1023 to 0
      - 4.45
      - reference
      - reference
      - reference
+   * - 1023 to 0
+     - 4.46
+     - reference
+     - reference
+     - reference
    * - 511 to 512
-     - 1.37
-     - 0.93
-     - 1.16
-     - 2.19
+     - 1.81
+     - 1.90
+     - 2.38
+     - 3.38
    * - 512 to 511
-     - 1.40
-     - −0.99
-     - −1.23
-     - 2.11
+     - 1.82
+     - −1.88
+     - −2.35
+     - 3.39
    * - 15 to 16
-     - 1.47
-     - 1.15
-     - 1.43
-     - 2.33
+     - 1.89
+     - 2.16
+     - 2.70
+     - 3.53
    * - 16 to 15
-     - 1.31
-     - −0.85
-     - −1.05
-     - 1.95
+     - 1.74
+     - −1.68
+     - −2.10
+     - 3.06
    * - 256 to 768
-     - 4.09
-     - −0.33
-     - −0.41
-     - 0.56
+     - 4.03
+     - −1.33
+     - −1.67
+     - 5.06
    * - 768 to 256
-     - 4.10
-     - 0.66
-     - 0.83
-     - 1.05
+     - 4.35
+     - 1.71
+     - 2.14
+     - 2.71
 
 Settling is timed from the CLK edge. The glitch impulse is the net area, over
 8 ns from the edge, of the gap between a step and the full-scale step of the
 same direction scaled to the same size, so a step that only repeats the
-full-scale response has none. One LSB is 0.802 mV of differential output.
+full-scale response has none. One LSB is 0.799 mV of differential output.
+During the full-scale steps the bias's ground moves against the array's
+sources by at most 30.5 µV.
 
 A coherent tone of 11 cycles in 224 codes (4.911 MHz) at
-100 MS/s gives an SFDR of 73.2 dBc in the first Nyquist zone, where ideal
+100 MS/s gives an SFDR of 72.6 dBc in the first Nyquist zone, where ideal
 10-bit levels of the same codes give 73.1 dBc. A record this short is
 limited by its own quantisation, so the residual, the output less the ideal
 levels of the same codes with offset, gain and latency fitted, shows the
-converter's own errors: its largest spur is −84.0 dBc of the tone. The
-real-number model on the same codes gives 73.2 dBc and a residual spur
-of −84.6 dBc.
+converter's own errors: its largest spur is −78.0 dBc of the tone. The
+real-number model on the same codes gives 72.7 dBc and a residual spur
+of −77.5 dBc.
 
 The model's SFDR includes each cell's static current and output conductance,
 and its delay and time constant for turning on and for turning off, so it sees
@@ -441,6 +443,26 @@ Typical performance curves
 
    Drawn MSB source array, each quarter device coloured by its unit and the
    dummies grey. Layout from ``make layout``, not from the sign-off run.
+
+.. figure:: tarseq_msb_switches.png
+
+   Drawn switch block, 63 tiles of cascode and switch pair under the OUTP and
+   OUTN buses, the D pins at the right edge. Layout from ``make layout``.
+
+.. figure:: tarseq_lsb_array.png
+
+   Drawn LSB array, its four quarters in a ring of dummies. Layout from
+   ``make layout``.
+
+.. figure:: tarseq_bias.png
+
+   Drawn bias, the replica and cascode branch in a ring of dummies beside the
+   decoupling capacitors. Layout from ``make layout``.
+
+.. figure:: tarseq_load.png
+
+   Drawn loads, two interleaved rppd pairs and two MIM capacitors. Layout from
+   ``make layout``.
 
 .. figure:: tarseq_decoder_routed.png
 

@@ -3,7 +3,7 @@ Design notes
 
 Each entry is a design failure met while building Tarseq, with its cause and the
 fix that was made. No locked limit is missed on the schematic or on the drawn
-array, so no attempts on one are recorded yet.
+core, so no attempts on one are recorded yet.
 
 Analog core
 -----------
@@ -95,11 +95,14 @@ Source margin read from device names
 Drawn steering core
 -------------------
 
-The figures below come from the dynamics bench's step run at tt on mismatch
-sample 1, replayed with the gate waveforms of one whole-circuit run, where one
-block of the extracted core at a time was changed (own runs on commits df21e5e
-and 9d4fe0d). The bench holds the rested levels of that run to the static
-levels of its block runs within 0.02 LSB (same_die_lsb).
+Unless an entry names another run, its figures come from the dynamics bench's
+step run or dynamic block run at tt on mismatch sample 1, replayed with the
+gate waveforms of one whole-circuit run, where one block of the extracted core
+at a time was changed (own runs on commits df21e5e and 9d4fe0d, and on the
+switch block of c5d3632). The bench holds the rested levels of the step run to
+the static levels of its block runs within 0.02 LSB (same_die_lsb). Figures of
+rows come from the clean-clone runs of 41f83a2 (only the array drawn) and
+c5d3632.
 
 Switch gate wires kicked VBC
    Once the switch block was drawn, the bench stopped at a same-die gap of
@@ -173,6 +176,26 @@ Carry glitches doubled with the LSB array drawn
    capacitors to AVSS by at most 0.23 LSB·ns. No row judges the glitch, and
    the residual spur keeps 16 dB of margin, so the LSB array was left as
    drawn.
+
+Output resistance fell by 0.6 MΩ
+   The output resistance at slow_cold went from 56.97 to 56.38 MΩ, 30 % of
+   the 2 MΩ limit though far above it. With the switch block's schematic in
+   place of its extraction the same bench gives 56.76 MΩ, and with the bias,
+   LSB array or loads as schematics it stays at 56.38 MΩ. The extracted block
+   simulates each cascode as its two drawn fingers of 1.5 µm rather than one
+   device of 3 µm, and the units' drains sit 18 mV higher with it (worst
+   source margin 0.404 to 0.422 V at tt). The other 0.21 MΩ is still there
+   with every new block as a schematic, so it comes with this part's changes
+   to the schematics and the generated core (the two returns, the loads in
+   segments). It was not split further.
+
+The model's residual margin moved by 1 dB
+   The model's residual spur less the transistors' went from −0.51 to +0.48
+   dB (limit −3 dB). The transistors' residual spur rose by 6 dB with the
+   carry glitches of the drawn LSB array, and the model, whose per-cell delays
+   and time constants come from block runs of the same drawn core (the LSB
+   cells 80 ps later than with the schematic), rose with it and now sits
+   0.48 dB above the transistors'.
 
 Drain coupling between units (review W5)
    The question was whether the drain tracks need shields between units. The

@@ -317,7 +317,7 @@ taken by the modes part and stand on the pending list until then.
        with an estimate for the switching return and for the LSB array's
        join until they are drawn.
      - bounce_uv of the function bench's settling run (every corner) and of
-       the dynamics bench; RUNREF
+       the dynamics bench, in the clean-clone run of c5d3632 (README)
    * - W5
      - Only the full-scale step was timed, which moves every drain together
        and hides the coupling between drain tracks.

@@ -1,5 +1,7 @@
 # Generates doc/tarseq_CELL.png for the drawn blocks other than the source array: devices and metals, with the pins
 import argparse
+import os
+import sys
 
 import klayout.db as db
 import matplotlib
@@ -8,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PatchCollection  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot_array import boxes  # noqa: E402
 
 LAYERS = [  # (layer, datatype), name, colour, opacity
     ((1, 0), "Activ", "#7fbf7f", 0.5),
@@ -21,14 +26,6 @@ LAYERS = [  # (layer, datatype), name, colour, opacity
     ((126, 0), "TopMetal1", "#d9a441", 0.3),
 ]
 PIN_TEXTS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
-
-
-def boxes(cell, layer):
-    region = db.Region(cell.begin_shapes_rec(layer)).merged()
-    for polygon in region.each():
-        for part in polygon.decompose_trapezoids():
-            box = part.bbox()
-            yield box.left / 1000, box.bottom / 1000, box.width() / 1000, box.height() / 1000
 
 
 def main():

@@ -79,22 +79,8 @@ def draw(path):
     mirror = pcell("pmosHV", w="4u", l="2u", ng=1, model="sg13_hv_pmos")
     resistor = pcell("rppd", w="2u", l="2u", b=0, model="rppd")
     cap = pcell("cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u", model="cap_cmim")
-    numbers = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-               "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-               "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-               "TopVia1": (125, 0), "TopMetal1": (126, 0)}
-    layer = {name: layout.layer(*number) for name, number in numbers.items()}
-
-    def box(name, x0, y0, x1, y1):
-        top.shapes(layer[name]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def via(name, x, y, size=190):
-        box(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def pin(metal, text, x0, y0, x1, y1):
-        number = numbers[metal][0]
-        top.shapes(layout.layer(number, 2)).insert(pya.Box(x0, y0, x1, y1))
-        top.shapes(layout.layer(number, 25)).insert(pya.Text(text, (x0 + x1) // 2, (y0 + y1) // 2))
+    canvas = array.Canvas(pya, layout, top)
+    layer, box, via, pin = canvas.layer, canvas.box, canvas.via, canvas.pin
 
     def place(cell, x, y, rotation=0):
         """Instance with its Activ (or body) corner at (x, y)."""
@@ -148,20 +134,9 @@ def draw(path):
         gx, gy = gate_head(x, y, cell)
         drop(gx, gy, gate, width=260)
 
-    # Quarter geometry as the PCell draws it, Activ from (0, 0)
-    active = quarter.bbox_per_layer(layer["Activ"])
-    poly = quarter.bbox_per_layer(layer["GatPoly"])
-    source, drain = sorted((shape.box for shape in quarter.shapes(layer["Metal1"]).each()), key=lambda b: b.left)
-    width, height = active.width(), active.height()
-    dev_x, dev_y = (pitch - width) // 20 * 10, 1350
-    tap_y = 500
-    middle = dev_y + height // 2
-    contact_y = dev_y + height + 250
-    bar_y = contact_y + 80
-    contacts = (poly.width() - 140 + 200) // 360
-    first_contact = poly.left + (poly.width() - 360 * contacts + 200) // 2
-    taps = (width - 140 + 200) // 360
-    first_tap = (width - 360 * taps + 200) // 2
+    site = array.Site(pya, top, quarter, layer, box, via)
+    source, drain = site.source, site.drain
+    middle, bar_y = site.middle, site.bar_y
     iref_bar = GRID_X - array.VBN_BAR[1]
     vbn_bar = iref_bar - 1000
     dummy_bar = (ROWS - 1) * pitch + bar_y
@@ -170,39 +145,11 @@ def draw(path):
     for column in range(COLUMNS):
         for row in range(ROWS):
             sx, sy = GRID_X + column * pitch, row * pitch
-            x0, y0 = sx + dev_x, sy + dev_y
             inner = 1 <= column <= COLUMNS - 2 and 1 <= row <= MIRROR_ROW
             net = "MIRROR" if row == MIRROR_ROW else "REPLICA"
-            top.insert(pya.CellInstArray(quarter.cell_index(), pya.Trans(x0 - active.left, y0 - active.bottom)))
+            x0, y0, gate_left, gate_right = site.draw(sx, sy)
 
-            # Substrate tap under the quarter, and the source down to it
-            box("Activ", x0, sy + tap_y, x0 + width, sy + tap_y + 300)
-            box("pSD", x0 - 150, sy + tap_y - 150, x0 + width + 150, sy + tap_y + 450)
-            for n in range(taps):
-                cx = x0 + first_tap + 360 * n
-                box("Cont", cx, sy + tap_y + 70, cx + 160, sy + tap_y + 230)
-            box("Metal1", x0, sy + tap_y + 20, x0 + width, sy + tap_y + 280)
-            box("Metal1", x0 + source.left, sy + tap_y + 20, x0 + source.right, y0 + source.bottom)
-
-            # AVSS: row rail on Metal2, column strap on Metal3, stack to the TopMetal1 strap
-            box("Metal2", sx, sy + tap_y + 20, sx + pitch, sy + tap_y + 280)
-            for offset in (-1200, 0, 1200):
-                via("Via1", x0 + width // 2 + offset, sy + tap_y + 150)
-            box("Metal3", sx + array.STRAP[0], sy, sx + array.STRAP[1], sy + pitch)
-            stack = (sx + array.STRAP_CENTRE, sy + tap_y + 150)
-            for name in ("Via2", "Via3", "Via4"):
-                via(name, *stack)
-            for name in ("Metal4", "Metal5"):
-                box(name, stack[0] - 310, stack[1] - 310, stack[0] + 310, stack[1] + 310)
-            via("TopVia1", *stack, size=420)
-
-            # Gate contacts along the poly head, and the gate rail of the row
-            box("GatPoly", x0 + poly.left, y0 + height, x0 + poly.right, y0 + height + 480)
-            for n in range(contacts):
-                cx = x0 + first_contact + 360 * n
-                box("Cont", cx, sy + contact_y, cx + 160, sy + contact_y + 160)
-            gate_left, gate_right = x0 + first_contact - 50, x0 + first_contact + 360 * contacts - 150
-            box("Metal1", gate_left, sy + bar_y - 130, gate_right, sy + bar_y + 130)
+            # Gate rail of the row
             if 1 <= row <= MIRROR_ROW:
                 rail_left = (vbn_bar if row == MIRROR_ROW else iref_bar) if column == 0 else sx
                 box("Metal2", rail_left, sy + bar_y - 150, sx + pitch, sy + bar_y + 150)

@@ -4,6 +4,9 @@ import argparse
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tarseq_msb_sources as array  # noqa: E402
+
 # Each 4 um load is two 2 um segments in parallel, placed D A B B A D so both
 # loads share one centroid. The end dummies are shorted and LVS drops them.
 SEGMENT_W = 2.0
@@ -32,16 +35,8 @@ def draw(path):
         "w": f"{SEGMENT_W}u", "l": f"{SEGMENT_L}u", "b": 0, "model": "rppd"})
     cap = layout.create_cell("cmim", "SG13_dev", {
         "w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u", "model": "cap_cmim"})
-    numbers = {"Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Via1": (19, 0),
-               "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-               "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
-    layer = {name: layout.layer(*number) for name, number in numbers.items()}
-
-    def box(name, x0, y0, x1, y1):
-        top.shapes(layer[name]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def via(name, x, y, size=190):
-        box(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    canvas = array.Canvas(pya, layout, top)
+    layer, box, via, pin = canvas.layer, canvas.box, canvas.via, canvas.pin
 
     def stack(x, y):
         """Via stack from Metal2 up to TopMetal1."""
@@ -53,11 +48,6 @@ def draw(path):
         for dx in (-450, 450):
             via("TopVia1", x + dx, y, 420)
         box("TopMetal1", x - 1100, y - 850, x + 1100, y + 850)
-
-    def pin(metal, text, x0, y0, x1, y1):
-        number = numbers[metal][0]
-        top.shapes(layout.layer(number, 2)).insert(pya.Box(x0, y0, x1, y1))
-        top.shapes(layout.layer(number, 25)).insert(pya.Text(text, (x0 + x1) // 2, (y0 + y1) // 2))
 
     # Segment geometry as the PCell draws it, body from (0, 0)
     low_head, high_head = sorted((shape.box for shape in segment.shapes(layer["Metal1"]).each()),

@@ -114,23 +114,9 @@ def draw(path):
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("tarseq_lsb_array")
-    numbers = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
-               "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-               "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-               "TopMetal1": (126, 0)}
-    layer = {name: layout.layer(*number) for name, number in numbers.items()}
+    canvas = MSB.Canvas(pya, layout, top)
+    layer, box, via, pin = canvas.layer, canvas.box, canvas.via, canvas.pin
     devices = {}
-
-    def box(name, x0, y0, x1, y1):
-        top.shapes(layer[name]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def via(name, x, y, size=190):
-        box(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def pin(metal, text, x0, y0, x1, y1):
-        number = numbers[metal][0]
-        top.shapes(layout.layer(number, 2)).insert(pya.Box(x0, y0, x1, y1))
-        top.shapes(layout.layer(number, 25)).insert(pya.Text(text, (x0 + x1) // 2, (y0 + y1) // 2))
 
     def device(w, l):
         if (w, l) not in devices:

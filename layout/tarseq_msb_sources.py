@@ -93,6 +93,97 @@ def avss_grid_mv():
     return 1e3 * (ARRAY_CURRENT / 2 * half_bar / 2 + ARRAY_CURRENT / 16 * column / 2)
 
 
+# The kit's drawing layers that the block scripts use
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+          "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+          "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+
+
+class Canvas:
+    """Boxes, square cuts and labelled pins in one cell, on the layers of LAYERS."""
+
+    def __init__(self, pya, layout, top):
+        self.pya, self.layout, self.top = pya, layout, top
+        self.layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, name, x0, y0, x1, y1):
+        self.top.shapes(self.layer[name]).insert(self.pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def via(self, name, x, y, size=190):
+        self.box(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def pin(self, metal, text, x0, y0, x1, y1):
+        """A pin shape and its label, both on the metal's pin purpose."""
+        number = LAYERS[metal][0]
+        self.top.shapes(self.layout.layer(number, 2)).insert(self.pya.Box(x0, y0, x1, y1))
+        self.top.shapes(self.layout.layer(number, 25)).insert(self.pya.Text(text, (x0 + x1) // 2, (y0 + y1) // 2))
+
+
+class Site:
+    """One quarter's site as the array draws it: the device, its tap and source strap, the AVSS row rail, column
+    strap and stack up to TopMetal1, and the gate head with its contacts and Metal1 bar. The bias draws its
+    replica on the same site."""
+
+    def __init__(self, pya, top, quarter, layer, box, via):
+        self.pya, self.top, self.quarter, self.box, self.via = pya, top, quarter, box, via
+
+        # Quarter geometry as the PCell draws it, Activ from (0, 0)
+        self.active = quarter.bbox_per_layer(layer["Activ"])
+        self.poly = quarter.bbox_per_layer(layer["GatPoly"])
+        self.source, self.drain = sorted((shape.box for shape in quarter.shapes(layer["Metal1"]).each()),
+                                         key=lambda b: b.left)
+        self.width, self.height = self.active.width(), self.active.height()
+        self.dev_x, self.dev_y = (site_pitch() - self.width) // 20 * 10, 1350
+        self.tap_y = 500
+        self.middle = self.dev_y + self.height // 2
+        self.contact_y = self.dev_y + self.height + 250
+        self.bar_y = self.contact_y + 80
+        self.contacts = (self.poly.width() - 140 + 200) // 360
+        self.first_contact = self.poly.left + (self.poly.width() - 360 * self.contacts + 200) // 2
+        self.taps = (self.width - 140 + 200) // 360
+        self.first_tap = (self.width - 360 * self.taps + 200) // 2
+
+    def draw(self, sx, sy):
+        """The site with its lower left corner at (sx, sy). Returns the device's corner and the gate bar's ends."""
+        box, via, pitch = self.box, self.via, site_pitch()
+        width, height, source, poly = self.width, self.height, self.source, self.poly
+        tap_y, contact_y, bar_y = self.tap_y, self.contact_y, self.bar_y
+        x0, y0 = sx + self.dev_x, sy + self.dev_y
+        self.top.insert(self.pya.CellInstArray(self.quarter.cell_index(),
+                                               self.pya.Trans(x0 - self.active.left, y0 - self.active.bottom)))
+
+        # Substrate tap under the quarter, and the source down to it
+        box("Activ", x0, sy + tap_y, x0 + width, sy + tap_y + 300)
+        box("pSD", x0 - 150, sy + tap_y - 150, x0 + width + 150, sy + tap_y + 450)
+        for n in range(self.taps):
+            cx = x0 + self.first_tap + 360 * n
+            box("Cont", cx, sy + tap_y + 70, cx + 160, sy + tap_y + 230)
+        box("Metal1", x0, sy + tap_y + 20, x0 + width, sy + tap_y + 280)
+        box("Metal1", x0 + source.left, sy + tap_y + 20, x0 + source.right, y0 + source.bottom)
+
+        # AVSS: row rail on Metal2, column strap on Metal3, stack to the TopMetal1 strap
+        box("Metal2", sx, sy + tap_y + 20, sx + pitch, sy + tap_y + 280)
+        for offset in (-1200, 0, 1200):
+            via("Via1", x0 + width // 2 + offset, sy + tap_y + 150)
+        box("Metal3", sx + STRAP[0], sy, sx + STRAP[1], sy + pitch)
+        stack = (sx + STRAP_CENTRE, sy + tap_y + 150)
+        for name in ("Via2", "Via3", "Via4"):
+            via(name, *stack)
+        for name in ("Metal4", "Metal5"):
+            box(name, stack[0] - 310, stack[1] - 310, stack[0] + 310, stack[1] + 310)
+        via("TopVia1", *stack, size=420)
+
+        # Gate contacts along the poly head
+        box("GatPoly", x0 + poly.left, y0 + height, x0 + poly.right, y0 + height + 480)
+        for n in range(self.contacts):
+            cx = x0 + self.first_contact + 360 * n
+            box("Cont", cx, sy + contact_y, cx + 160, sy + contact_y + 160)
+        gate_left, gate_right = x0 + self.first_contact - 50, x0 + self.first_contact + 360 * self.contacts - 150
+        box("Metal1", gate_left, sy + bar_y - 130, gate_right, sy + bar_y + 130)
+        return x0, y0, gate_left, gate_right
+
+
 def draw(path):
     kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
     sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
@@ -104,38 +195,13 @@ def draw(path):
     top = layout.create_cell("tarseq_msb_sources")
     quarter = layout.create_cell("nmosHV", "SG13_dev", {
         "w": f"{QUARTER_W}u", "l": f"{QUARTER_L}u", "ng": 1, "model": "sg13_hv_nmos"})
-    numbers = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
-               "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-               "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-               "TopMetal1": (126, 0)}
-    layer = {name: layout.layer(*number) for name, number in numbers.items()}
+    canvas = Canvas(pya, layout, top)
+    layer, box, via, pin = canvas.layer, canvas.box, canvas.via, canvas.pin
 
-    def box(name, x0, y0, x1, y1):
-        top.shapes(layer[name]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def via(name, x, y, size=190):
-        box(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def pin(metal, text, x0, y0, x1, y1):
-        number = numbers[metal][0]
-        top.shapes(layout.layer(number, 2)).insert(pya.Box(x0, y0, x1, y1))
-        top.shapes(layout.layer(number, 25)).insert(pya.Text(text, (x0 + x1) // 2, (y0 + y1) // 2))
-
-    # Quarter geometry as the PCell draws it, Activ from (0, 0)
-    active = quarter.bbox_per_layer(layer["Activ"])
-    poly = quarter.bbox_per_layer(layer["GatPoly"])
-    source, drain = sorted((shape.box for shape in quarter.shapes(layer["Metal1"]).each()), key=lambda b: b.left)
+    site = Site(pya, top, quarter, layer, box, via)
+    source, drain = site.source, site.drain
     pitch = site_pitch()
-    width, height = active.width(), active.height()
-    dev_x, dev_y = (pitch - width) // 20 * 10, 1350
-    tap_y = 500
-    middle = dev_y + height // 2
-    contact_y = dev_y + height + 250
-    bar_y = contact_y + 80
-    contacts = (poly.width() - 140 + 200) // 360
-    first_contact = poly.left + (poly.width() - 360 * contacts + 200) // 2
-    taps = (width - 140 + 200) // 360
-    first_tap = (width - 360 * taps + 200) // 2
+    middle, bar_y = site.middle, site.bar_y
     sites = unit_sites()
     channel = 18 * pitch + CHANNEL_GAP + TRACK_PITCH
     track_top = channel + 64 * TRACK_PITCH + 200
@@ -143,38 +209,10 @@ def draw(path):
     for column in range(18):
         for row in range(18):
             sx, sy = column * pitch, row * pitch
-            x0, y0 = sx + dev_x, sy + dev_y
             unit = sites.get((column, row))
-            top.insert(pya.CellInstArray(quarter.cell_index(), pya.Trans(x0 - active.left, y0 - active.bottom)))
+            x0, y0, gate_left, gate_right = site.draw(sx, sy)
 
-            # Substrate tap under the quarter, and the source down to it
-            box("Activ", x0, sy + tap_y, x0 + width, sy + tap_y + 300)
-            box("pSD", x0 - 150, sy + tap_y - 150, x0 + width + 150, sy + tap_y + 450)
-            for n in range(taps):
-                cx = x0 + first_tap + 360 * n
-                box("Cont", cx, sy + tap_y + 70, cx + 160, sy + tap_y + 230)
-            box("Metal1", x0, sy + tap_y + 20, x0 + width, sy + tap_y + 280)
-            box("Metal1", x0 + source.left, sy + tap_y + 20, x0 + source.right, y0 + source.bottom)
-
-            # AVSS: row rail on Metal2, column strap on Metal3, stack to the TopMetal1 strap
-            box("Metal2", sx, sy + tap_y + 20, sx + pitch, sy + tap_y + 280)
-            for offset in (-1200, 0, 1200):
-                via("Via1", x0 + width // 2 + offset, sy + tap_y + 150)
-            box("Metal3", sx + STRAP[0], sy, sx + STRAP[1], sy + pitch)
-            stack = (sx + STRAP_CENTRE, sy + tap_y + 150)
-            for name in ("Via2", "Via3", "Via4"):
-                via(name, *stack)
-            for name in ("Metal4", "Metal5"):
-                box(name, stack[0] - 310, stack[1] - 310, stack[0] + 310, stack[1] + 310)
-            via("TopVia1", *stack, size=420)
-
-            # Gate contacts along the poly head, and the VBN rail
-            box("GatPoly", x0 + poly.left, y0 + height, x0 + poly.right, y0 + height + 480)
-            for n in range(contacts):
-                cx = x0 + first_contact + 360 * n
-                box("Cont", cx, sy + contact_y, cx + 160, sy + contact_y + 160)
-            gate_left, gate_right = x0 + first_contact - 50, x0 + first_contact + 360 * contacts - 150
-            box("Metal1", gate_left, sy + bar_y - 130, gate_right, sy + bar_y + 130)
+            # VBN rail of the row
             rail_left = -VBN_BAR[1] if column == 0 else sx
             rail_right = 18 * pitch + VBN_BAR[1] if column == 17 else sx + pitch
             box("Metal2", rail_left, sy + bar_y - 150, rail_right, sy + bar_y + 150)

@@ -4,6 +4,9 @@ import argparse
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tarseq_msb_sources as array  # noqa: E402
+
 UNITS = 63
 
 # Lengths in nm
@@ -81,25 +84,11 @@ def draw(path):
     top = layout.create_cell("tarseq_msb_switches")
     switch = layout.create_cell("nmosHV", "SG13_dev", {"w": "1.5u", "l": "0.45u", "ng": 1, "model": "sg13_hv_nmos"})
     cascode = layout.create_cell("nmosHV", "SG13_dev", {"w": "3u", "l": "0.6u", "ng": 2, "model": "sg13_hv_nmos"})
-    numbers = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
-               "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-               "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-               "TopMetal1": (126, 0)}
-    layer = {name: layout.layer(*number) for name, number in numbers.items()}
-
-    def box(name, x0, y0, x1, y1):
-        top.shapes(layer[name]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def via(name, x, y, size=190):
-        box(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    canvas = array.Canvas(pya, layout, top)
+    layer, box, via, pin = canvas.layer, canvas.box, canvas.via, canvas.pin
 
     def pad(name, x, y, size=400):
         box(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-    def pin(metal, text, x0, y0, x1, y1):
-        number = numbers[metal][0]
-        top.shapes(layout.layer(number, 2)).insert(pya.Box(x0, y0, x1, y1))
-        top.shapes(layout.layer(number, 25)).insert(pya.Text(text, (x0 + x1) // 2, (y0 + y1) // 2))
 
     def strips(cell):
         return sorted((shape.box for shape in cell.shapes(layer["Metal1"]).each()), key=lambda b: b.left)

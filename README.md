@@ -21,42 +21,50 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 41f83a2 with an empty HOME,
-where both configurations ended SIGNOFF PASS, with every row met and every planted fault
-caught (9 of 9 in signoff/tarseq.toml). The commits after 41f83a2 change only this README,
-the documents in doc/ and the pending list. The run uses
-the kit's PSP models at the three locked
-corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, −40 C, wcs
-passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). The MSB source array is simulated
-from its extracted layout (capacitance only) in every bench. The other blocks are
-schematics with estimated wire loads. Linearity and the unit error are the worst of ten
-mismatch samples at each corner, and the model rows the worst of three. Full scale, output
+The figures come from `.ci/run` on a clean clone of commit c5d3632 with an empty HOME,
+where all six configurations ended SIGNOFF PASS, with every row met and every planted fault
+caught (9 of 9 in signoff/tarseq.toml, and the layout faults of signoff/msb_sources.toml and
+signoff/msb_switches.toml). The commits after c5d3632 change only this README and the
+documents in doc/. The run uses the kit's PSP models at the three locked corners: tt (3.3 V,
+27 C), slow_cold (ss, 3.0 V, −40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs
+passives). The five drawn blocks (MSB sources and switches, LSB array, bias, loads) are
+simulated from their extracted layouts (capacitance only) in every bench, with the
+resistance of their drawn returns in series. The drivers and the clock block are schematics
+with estimated wire loads. Linearity and the unit error are the worst of ten mismatch
+samples at each corner, and the model rows the worst of three. Full scale, output
 resistance, settling, power and the stress rows run without mismatch, on the nominal die,
 so their figures leave the units' random errors out. The dynamics rows run once, at tt on
 mismatch sample 1.
 
-| Row | Limit | tt | slow_cold | fast_hot | Netlist |
-|---|---|---|---|---|---|
-| Code errors of the whole circuit (function_typical, function) | 0 | 0 | 0 | 0 | extracted array, other blocks schematic |
-| Settling of a full-scale step to 0.5 LSB, ns | ≤ 10 | 4.44 | 5.26 | 3.84 | extracted array, steering core replaying the whole circuit's gate waveforms |
-| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.45 (9.49 + 0.96) | 9.02 | 12.32 | extracted array, other blocks schematic |
-| INL after programming, LSB | ≤ 0.75 | 0.333 | 0.366 | 0.283 | extracted array, other blocks schematic |
-| DNL after programming, LSB | ≤ 0.75 | 0.410 | 0.455 | 0.343 | extracted array, other blocks schematic |
-| INL in the natural order, LSB (printed beside) | none | 0.683 | 0.755 | 0.578 | extracted array, other blocks schematic |
-| Full scale, mA | 0.9728 to 1.0752 | 1.0242 | 1.0240 | 1.0250 | extracted array, other blocks schematic |
-| Output resistance at AVDD 3.0 V, MΩ | ≥ 2 | 59.4 | 57.0 | 61.7 | extracted array, other blocks schematic |
-| Worst unit error of the drawn array, LSB (unit_error) | ≤ 0.75 | 0.303 | 0.337 | 0.254 | extracted array, bias and switches schematic |
-| Largest settled lv terminal voltage, V (lv_settled) | ≤ 1.32 | 1.20 | 1.08 | 1.32 | schematic (driver, clock block) |
-| Largest instantaneous lv terminal voltage, V (lv_peak) | ≤ 1.6 | 1.239 | 1.144 | 1.345 | schematic (driver, clock block) |
-| Largest settled hv terminal voltage, V (hv_settled) | ≤ 3.6 | 3.3 | 3.0 | 3.6 | schematic (driver, clock block) |
-| Model INL against the transistors' INL, code by code, LSB (model_agreement, 3 samples) | ≤ 0.2 | 0.000376 | 0.000773 | 0.000339 | model against extracted array, other blocks schematic |
-| The same, held to the project's limit (model_agreement_project) | ≤ 0.01 | 0.000376 | 0.000773 | 0.000339 | as above |
-| SFDR, 4.86 MHz tone at 100 MS/s, dBc (sfdr, stretch, 3 samples) | ≥ 62 | 82.21 | 81.53 | 82.18 | model |
-| Residual spur of a 4.91 MHz tone on transistors, dBc (dynamics_residual_spur, sample 1) | ≤ −62 | −84.05 | | | extracted array, steering core replaying the whole circuit's gate waveforms |
-| Model's residual spur less the transistors', same codes, dB (dynamics_model_residual) | ≥ −3 | −0.51 | | | model against the row above |
-| Decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and model in Icarus |
-| Decoder setup and hold slack at its slow and fast corners, 5 % derate, ns | ≥ 0 | 1.489, 0.061 | | | routed decoder, OpenSTA |
-| Decoder routing violations | 0 | 0 | | | routed decoder |
+The last column gives the figures of the clean-clone run of 41f83a2, in which only the MSB
+source array was drawn, at tt, slow_cold and fast_hot. doc/design_notes.rst gives the cause
+of every row that moved by more than a tenth of its limit (INL stretch, DNL, output
+resistance, SFDR, the model's residual margin).
+
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Only the array drawn |
+|---|---|---|---|---|---|---|
+| Code errors of the whole circuit (function_typical, function) | 0 | 0 | 0 | 0 | drawn core | 0, 0, 0 |
+| Settling of a full-scale step to 0.5 LSB, ns | ≤ 10 | 4.46 | 5.33 | 3.87 | drawn core, steering core replaying the whole circuit's gate waveforms | 4.44, 5.26, 3.84 |
+| Power at 100 MS/s, full-scale steps, mW (analog + decoder) | ≤ 12, tt only | 10.51 (9.55 + 0.96) | 9.06 | 12.36 | drawn core | 10.45, 9.02, 12.32 |
+| INL after programming, LSB (inl; inl_stretch ≤ 0.5) | ≤ 0.75 | 0.395 | 0.431 | 0.343 | drawn core | 0.333, 0.366, 0.283 |
+| DNL after programming, LSB | ≤ 0.75 | 0.536 | 0.590 | 0.456 | drawn core | 0.410, 0.455, 0.343 |
+| INL in the natural order, LSB (printed beside) | none | 1.120 | 1.248 | 0.938 | drawn core | 0.683, 0.755, 0.578 |
+| Full scale, mA | 0.9728 to 1.0752 | 1.0248 | 1.0249 | 1.0253 | drawn core | 1.0242, 1.0240, 1.0250 |
+| Output resistance at AVDD 3.0 V, MΩ | ≥ 2 | 58.2 | 56.4 | 59.5 | drawn core | 59.4, 57.0, 61.7 |
+| Worst unit error of the drawn array, LSB (unit_error) | ≤ 0.75 | 0.303 | 0.337 | 0.254 | extracted array, bias and switches schematic | 0.303, 0.337, 0.254 |
+| Largest settled lv terminal voltage, V (lv_settled) | ≤ 1.32 | 1.20 | 1.08 | 1.32 | schematic (driver, clock block) | 1.20, 1.08, 1.32 |
+| Largest instantaneous lv terminal voltage, V (lv_peak) | ≤ 1.6 | 1.239 | 1.144 | 1.345 | schematic (driver, clock block) | 1.239, 1.144, 1.345 |
+| Largest settled hv terminal voltage, V (hv_settled) | ≤ 3.6 | 3.3 | 3.0 | 3.6 | schematic (driver, clock block) | 3.3, 3.0, 3.6 |
+| Model INL against the transistors' INL, code by code, LSB (model_agreement, 3 samples) | ≤ 0.2 | 0.000367 | 0.000721 | 0.000320 | model against drawn core | 0.000376, 0.000773, 0.000339 |
+| The same, held to the project's limit (model_agreement_project) | ≤ 0.01 | 0.000367 | 0.000721 | 0.000320 | as above | as above |
+| SFDR, 4.86 MHz tone at 100 MS/s, dBc (sfdr, stretch, 3 samples) | ≥ 62 | 76.29 | 78.08 | 74.62 | model | 82.21, 81.53, 82.18 |
+| Residual spur of a 4.91 MHz tone on transistors, dBc (dynamics_residual_spur, sample 1) | ≤ −62 | −77.98 | | | drawn core, steering core replaying the whole circuit's gate waveforms | −84.05 |
+| Model's residual spur less the transistors', same codes, dB (dynamics_model_residual) | ≥ −3 | 0.48 | | | model against the row above | −0.51 |
+| Decoder bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL and model in Icarus | 0, 0 |
+| Decoder setup and hold slack at its slow and fast corners, 5 % derate, ns | ≥ 0 | 1.489, 0.061 | | | routed decoder, OpenSTA | 1.489, 0.061 |
+| Decoder routing violations | 0 | 0 | | | routed decoder | 0 |
+
+The drawn blocks' own rows are in the section Drawn blocks.
 
 The three stress rows, the unit_error row, model_agreement_project and the two dynamics rows
 are the project's own, not the specification's. The full_scale bench also prints, from the
@@ -64,12 +72,12 @@ drawn array's ports only:
 
 | Figure (full_scale bench) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Unit source VDS − VDsat, worst unit, V (review R4 asks ≥ 0.2) | 0.403 | 0.359 | 0.481 |
-| Worst LSB cell weight error against the mean MSB unit, % | 0.085 | 0.125 | 0.060 |
-| Drop on the drawn array's AVSS return, mV | 0.090 | 0.090 | 0.090 |
+| Unit source VDS − VDsat, worst unit, V (review R4 asks ≥ 0.2) | 0.422 | 0.386 | 0.492 |
+| Worst LSB cell weight error against the mean MSB unit, % | 0.114 | 0.172 | 0.055 |
+| Drop on the drawn array's AVSS return, from its sources to the AVSS pin, mV | 0.091 | 0.091 | 0.091 |
 
 The power row is set at the typical corner only. At fast_hot the same activity draws
-12.32 mW, which no row judges. The decoder's 0.963 mW is OpenSTA's figure with the typical
+12.36 mW, which no row judges. The decoder's 0.963 mW is OpenSTA's figure with the typical
 Liberty at every corner. At fast_hot the lv devices see 1.32 V settled, exactly DVDD, and
 are above 1.32 V for 9.0 ns of the stress bench's 20 ns window (lv_time_above_ns),
 mostly by a few millivolts of coupling on nodes at DVDD, and at most 1.345 V. The stress
@@ -82,40 +90,52 @@ benches):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Model full scale, mA | 1.0254 | 1.0253 | 1.0261 |
-| Model output resistance with every cell on one output, MΩ | 66.6 | 59.9 | 77.3 |
-| Units' on and off delay from the CLK edge, ns | 0.891, 0.892 | 1.083, 1.080 | 0.880, 0.879 |
-| Units' on and off time constant, ns | 0.431, 0.434 | 0.521, 0.524 | 0.347, 0.347 |
-| LSB cells' on and off delay from the CLK edge, ns | 0.969, 0.983 | 1.153, 1.171 | 0.971, 0.979 |
+| Model full scale, mA | 1.0261 | 1.0264 | 1.0265 |
+| Model output resistance with every cell on one output, MΩ | 65.5 | 59.4 | 75.1 |
+| Units' on and off delay from the CLK edge, ns | 0.864, 0.875 | 1.069, 1.081 | 0.845, 0.852 |
+| Units' on and off time constant, ns | 0.450, 0.463 | 0.541, 0.547 | 0.365, 0.385 |
+| LSB cells' on and off delay from the CLK edge, ns | 1.023, 1.039 | 1.212, 1.236 | 1.011, 1.023 |
+
+With only the array drawn (41f83a2) the units' on and off time constants were 0.431 and
+0.434 ns at tt and 0.347 ns both at fast_hot, and the LSB cells' delays 0.969 and 0.983 ns
+at tt. The drawn switch block makes the units turn off slower than they turn on, and the
+drawn LSB array makes the LSB cells later (design notes).
 
 The SFDR of the model's 4,096-code tone is set by quantisation: the same tone through ideal
-10-bit levels gives 82.1 dBc. The cascode-gate fault
-(tests/faults/cascode_gate.patch) takes full scale to 0.832 to 0.887 mA and the output
-resistance to 1.46 to 1.62 MΩ. signoff catches it on the full_scale row, and again through
-`make model-check`, where the model's full scale reads 0.861 mA and its output resistance
-1.62 MΩ.
+10-bit levels gives 82.1 dBc, so the model's 74.6 to 79.1 dBc are its own distortion, mostly the
+second harmonic of the units' on and off asymmetry. The cascode-gate fault
+(tests/faults/cascode_gate.patch) takes full scale to 0.846 to 0.922 mA, and signoff
+catches it on the full_scale row, and again through `make model-check`, where the model's
+full scale reads 0.861 mA and its output resistance 1.62 MΩ. The bias-replica fault
+(tests/faults/bias_replica.patch), the replica's fourth row drawn as dummies and left out of
+the schematic, takes full scale to 1.365 to 1.367 mA.
 
-The dynamics bench (tt, sample 1, extracted array) gives these steps on transistors. The
+The dynamics bench (tt, sample 1, drawn core) gives these steps on transistors. The
 glitch is the net area, over 8 ns from the CLK edge, of the gap between a step and the
-full-scale step of the same direction scaled to its size. One LSB is 0.802 mV.
+full-scale step of the same direction scaled to its size. One LSB is 0.799 mV. The last
+column gives the glitches with only the array drawn (41f83a2).
 
-| Step | Settling to 0.5 LSB, ns | Glitch, pV·s | Glitch, LSB·ns | Glitch peak, LSB |
-|---|---|---|---|---|
-| 0 to 1023, 1023 to 0 | 4.44, 4.45 | reference | reference | reference |
-| 511 to 512, 512 to 511 | 1.37, 1.40 | 0.93, −0.99 | 1.16, −1.23 | 2.19, 2.11 |
-| 15 to 16, 16 to 15 | 1.47, 1.31 | 1.15, −0.85 | 1.43, −1.05 | 2.33, 1.95 |
-| 256 to 768, 768 to 256 | 4.09, 4.10 | −0.33, 0.66 | −0.41, 0.83 | 0.56, 1.05 |
+| Step | Settling to 0.5 LSB, ns | Glitch, pV·s | Glitch, LSB·ns | Glitch peak, LSB | Glitch, LSB·ns, only the array drawn |
+|---|---|---|---|---|---|
+| 0 to 1023, 1023 to 0 | 4.45, 4.46 | reference | reference | reference | reference |
+| 511 to 512, 512 to 511 | 1.81, 1.82 | 1.90, −1.88 | 2.38, −2.35 | 3.38, 3.39 | 1.16, −1.23 |
+| 15 to 16, 16 to 15 | 1.89, 1.74 | 2.16, −1.68 | 2.70, −2.10 | 3.53, 3.06 | 1.43, −1.05 |
+| 256 to 768, 768 to 256 | 4.03, 4.35 | −1.33, 1.71 | −1.67, 2.14 | 5.06, 2.71 | −0.41, 0.83 |
 
-Its tone of 11 cycles in 224 codes (4.911 MHz) gives an SFDR of 73.20 dBc on transistors,
-against 73.06 dBc for ideal 10-bit levels of the same codes and 73.22 dBc for the model, so
-a record this short is set by its own quantisation. The residual, the output less the ideal
-levels, has its largest spur at −84.05 dBc of the tone (17.9 MHz), and the model's at
-−84.57 dBc. Planted faults show that both residual rows can fail, and the sign-off caught
+The drawn LSB array doubled the carries' glitches: with its schematic in its place they come
+back to 0.99 and −1.10 LSB·ns (design notes). Its tone of 11 cycles in 224 codes (4.911 MHz)
+gives an SFDR of 72.64 dBc on transistors, against 73.06 dBc for ideal 10-bit levels of the
+same codes and 72.67 dBc for the model, so a record this short is set by its own
+quantisation. The residual, the output less the ideal levels, has its largest spur at
+−77.98 dBc of the tone (39.7 MHz), and the model's at −77.51 dBc, against −84.05 and −84.57
+dBc with only the array drawn. The bench also prints the largest move of the voltage
+between the bias's AVSS and the array's sources during the full-scale steps: 30.5 µV
+(bounce_uv). Planted faults show that both residual rows can fail, and the sign-off caught
 both: unit 31's OUTN switch wired to OUTP (tests/faults/switch_drain.patch) and the model
-with every unit at the mean (tests/faults/model_units_mean.patch). In runs of `make
-dynamics-check` on copies of the tree of commit df196d3, the first read −44.43 dBc in the
-short tone, against −69.89 dBc without a fault, and the second put the model's residual
-11.61 dB below the transistors'.
+with every unit at the mean (tests/faults/model_units_mean.patch). Both run through `make
+dynamics-check`, which simulates the schematics of every block. In the run of c5d3632 the
+first read −44.61 dBc in the short tone and the second put the model's residual 12.94 dB
+below the transistors'.
 
 The decoder is routed by the kit's OpenROAD flow (flow/tarseq_decoder, `make decoder-flow`)
 on a die of 495 µm × 495 µm at 40 % utilisation, 5,055 cells after the flow's synthesis, and timed
@@ -131,14 +151,9 @@ own platform copies, one kit revision older.
 
 ![Routed decoder](doc/tarseq_decoder_routed.png)
 
-signoff/msb_sources.toml passes DRC (the kit's KLayout deck), LVS (252 quarters and 65
-ports match, the 72 dummies dropped as shorted) and extraction, and its planted layout
-fault is caught by LVS. The drawn array is 134.6 µm × 164.3 µm (22,103 µm²) with 12.2 pF
-of extracted wiring, about 341 fF on each D port (against 15 fF estimated for the
-schematic), most of it coupling between neighbouring drain tracks. The six corner
-crossings outside CI are in doc/crossings.rst.
-
-![Drawn MSB source array](doc/tarseq_msb_sources.png)
+The five drawn blocks pass their own configurations (see Drawn blocks). The six corner
+crossings outside CI, run on an earlier commit with only the array drawn, are in
+doc/crossings.rst.
 
 ## Drawn blocks
 
@@ -147,7 +162,7 @@ kit's PCells, and `make layout` draws them all into build/gds. Each has its own 
 of kind analog in signoff/ with DRC (the kit's KLayout deck), LVS, extraction and one row on
 the block alone, and the benches of signoff/tarseq.toml simulate their extracted netlists
 (capacitance only). The drivers and the clock block are still schematics with estimated wire
-loads. The figures are from the clean-clone run of RUNCOMMIT, each row the worst of its corners
+loads. The figures are from the clean-clone run of c5d3632, each row the worst of its corners
 and samples.
 
 | Block | Size, µm | Area, µm² | Wiring, fF | LVS | Row of its own configuration | Limit | Worst (where) |
@@ -191,9 +206,13 @@ run the column on TopMetal1, 4.4 µm wide (0.9 Ω end to end, 0.2 % of the load)
 tile reaches them through the same via stack. The D pins sit on the block's right edge on
 Metal4 at the array's 0.42 µm track pitch and in its order, so the two blocks abut at the
 array's drain channel with no crossing, and the tracks fan out to the tiles without crossing
-on any layer. VBC runs on Metal4 over an AVSS shield where the SWN wires pass, and the D wires
-leave the tiles on Metal3 over an AVSS sheet, because both the VBC rail and the drains were
-kicked by the gate wires in the first drawing (design notes). tests/test_switch_layout.py
+on any layer. VBC runs on Metal4 over an AVSS plate where the gate wires pass, and the D
+wires leave the tiles on Metal3 over an AVSS sheet, because both the VBC rail and the drains
+were kicked by the gate wires in the first drawing (design notes). The AVSS plates lie under
+both buses and the AVSS rail beside them, so OUTP and OUTN each carry 83.5 fF of the block's
+wiring. The tile's SWN head still sits beside the T and D strips where the SWP head has no
+counterpart, and the units turn off 12 ps slower than they turn on (time constants at tt),
+which sets the model's SFDR. tests/test_switch_layout.py
 checks the pin order, the pitch and the abutment with the array. A planted layout fault, the
 OUTN stack of unit 31 one TopVia1 short of its bus (tests/faults/layout_switch_output.patch),
 is caught by LVS in signoff/msb_switches.toml.
@@ -245,7 +264,10 @@ The bias and the LSB array join the array's collector bar, so VBN and its decoup
 referred to the rail the unit sources sit on, and the 1.0 mA of the array crosses only the
 grid between them (0.086 mV, 0.006 LSB at every carry at slow_cold). The function bench's
 settling run and the dynamics bench print the largest move of the voltage between the bias's
-AVSS and the array's sources during the full-scale steps (bounce_uv): BOUNCE.
+AVSS and the array's sources during the full-scale steps (bounce_uv): 30.8, 29.2 and
+22.5 µV at tt, slow_cold and fast_hot in the function bench, and 30.5 µV in the dynamics
+bench (run of c5d3632). 30 µV on VBN would move every unit by 0.013 %, so the bounce is a
+transient of about 0.14 LSB at full scale that settles with the steps.
 
 ## Real-number model
 
@@ -325,7 +347,7 @@ the falling CLK edge before its code at index 64, which reaches the cells at the
 
 A clocked cycle of the whole circuit costs about 18 CPU-seconds, so a tone through the
 whole chain does not fit CI. The dynamics bench (tarseq/dynamics.py) works in two steps at
-tt, on mismatch sample 1 with the extracted array:
+tt, on mismatch sample 1 with the drawn core:
 
 1. A whole-circuit run of four CLK cycles, with every T and B input driven straight (0, 0,
    1, 0), keeps each cell's SWP and SWN waveforms at the switch block's ports around its on
@@ -377,28 +399,30 @@ of 0.75 LSB at 99.7 % yield, found by Monte Carlo of the natural order, needs a 
 d317db9). The LSB array sits at the array's edge, its quarters 98.7 µm from the array's
 centre, while each unit's four quarters cancel a linear gradient. A current gradient of
 1 %/mm therefore puts the LSB array's 15 LSB 0.015 LSB off the array's mean at every carry,
-which the 27 C measurement does not see (`make budget` on commit BUDGETCOMMIT).
+which the 27 C measurement does not see (`make budget` on commit c5d3632).
 
-The worst DNL of the CI run breaks down as follows (linearity bench, slow_cold sample 4,
-the carry to code 32, whose unit is switched second):
+The worst DNL of the CI run breaks down as follows (linearity bench, slow_cold sample 2,
+the carry to code 80, where unit 5 turns on):
 
 | Part | Budget (DNL) | slow_cold | tt | fast_hot |
 |---|---|---|---|---|
-| Unit's own error at the 27 C trim | 0.60 with its drift | 0.269 | 0.276 | 0.285 |
-| Drift of that unit from 27 C to the corner | | 0.041 | 0.000 | −0.055 |
-| LSB array's error at the carry, with the AVSS drop | 0.14 + 0.01 | 0.146 | 0.133 | 0.113 |
-| DNL after programming | 0.75 | 0.455 | 0.410 | 0.343 |
+| Unit's own error at the 27 C trim | 0.60 with its drift | 0.275 | 0.283 | 0.291 |
+| Drift of that unit from 27 C to the corner | | 0.041 | 0.000 | −0.056 |
+| LSB array's error at the carry, with the AVSS drop | 0.14 + 0.01 | 0.275 | 0.253 | 0.221 |
+| DNL after programming | 0.75 | 0.590 | 0.536 | 0.456 |
 
-At every corner the worst sample is sample 4 and its worst code the same carry. The AVSS
-drop's share, −0.006 LSB by the budget, is inside the last line. The worst DNL leaves 39 %
-of the limit at slow_cold, against the 20 % asked.
+At every corner the worst sample is sample 2 and its worst code the same carry. There the
+LSB array's error is 2.6 times the budget's σ, where the old sample 2 of the run with only
+the array drawn had +0.148 LSB: the drawn blocks' dummies change the order in which the kit
+draws mismatch, so each sample is another die (design notes). The worst DNL leaves 21 % of
+the limit at slow_cold, against the 20 % asked.
 
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code
 models, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA (`sta`), OpenROAD with the
 OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) for the decoder's flow,
-KLayout, and `signoff`, the project's sign-off command. The drawn array needs KLayout's
+KLayout, and `signoff`, the project's sign-off command. The drawing scripts need KLayout's
 Python module (the `klayout` package). Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item stands on the pending list (signoff/pending).
 
@@ -406,9 +430,9 @@ Set up, build and run the sign-off of the whole converter:
 
     pip install -e '.[test,plot]' && make all && signoff run signoff/tarseq.toml
 
-and of the drawn source array alone:
+and of each drawn block alone (msb_sources, msb_switches, lsb_array, bias, load):
 
-    signoff run signoff/msb_sources.toml
+    signoff run signoff/msb_switches.toml
 
 Run the tests:
 
@@ -421,14 +445,14 @@ Run the tests:
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a leaf cell, and tarseq_core.spice, the generated wiring |
-| layout/ | The drawn MSB source array's script and the script that plots it |
+| layout/ | One drawing script a drawn block, and the scripts that plot them |
 | rtl/ | The decoder and its d_cosim wrapper |
 | model/ | The real-number model of the converter in SystemVerilog |
 | flow/ | The decoder's configuration and script for the kit's OpenROAD flow |
 | benches/ | ngspice decks, the Icarus testbenches of the decoder and the model, the OpenSTA power script, the flow bench |
 | tarseq/ | AFPS search, error budget, measurements, the command benches, the model's block runs, the gate drives of the dynamics bench and the datasheet generator |
 | tests/ | pytest cases, test inputs in tests/cases, and planted faults in tests/faults |
-| signoff/ | The two configurations, the copies of the locked limits, and the pending list |
+| signoff/ | The converter's configuration, one for each drawn block, the copies of the locked limits, and the pending list |
 | crossings/ | The corner crossings, run outside CI by `make crossings` |
 | doc/ | Datasheet, design review, design notes, the crossings' figures and the plots |
 
@@ -438,7 +462,8 @@ Run the tests:
 |---|---|
 | `tarseq-afps CURRENTS --order F --ranks F --bits F` | AFPS order, rank image and serial bit stream from 63 measured unit currents |
 | `tarseq-budget` | Pelgrom error budget of the unit at slow_cold, with the LSB array, the AVSS drop, the expected worst carry DNL and the area that intrinsic accuracy would need |
-| `make layout` | Draws build/gds/tarseq_msb_sources.gds (part of `make all`) |
+| `make layout` | Draws the five blocks into build/gds (part of `make all`) |
+| `make layout-plots` | Writes the blocks' plots in doc/ from build/gds |
 | `make crossings` | Runs the shortest bench of each block at the six corner crossings |
 | `make model` | Builds the model's two Icarus testbenches and the decoder-state testbench of the linearity bench (part of `make all`) |
 | `make model-run MODEL_RUN=F` | Runs the model on its own through the spectrum testbench, from the parameters, table and tone codes of one spectrum run folder F, and prints its SFDR |
