@@ -68,6 +68,7 @@ def lsb_return_ohm():
     """The join, then the LSB array's drawn return to its farthest quarter."""
     return LSB_JOIN_OHM + layout_script("tarseq_lsb_array").avss_return_ohm()
 
+
 # The drivers and the clock block return on DVSS. We take a TopMetal1 strap 10 um wide
 # along a driver row of about 100 um, which the clock trunk's edges cross in full.
 DVSS_RETURN_OHM = 0.18

@@ -88,6 +88,8 @@ PRINTED = [
     Figure("function", "power_decoder_mw", "DVDD part of the power (decoder, typical Liberty)", "mW",
            "synthesised decoder"),
     Figure("function", "lsb_mv", "Differential LSB of the settling run", "mV", "drawn core"),
+    Figure("function", "bounce_uv", "Largest move of the bias's ground against the array's sources in the settling run",
+           "µV", "drawn core"),
     Figure("full_scale", "source_margin_v", "Unit source VDS − VDsat, worst unit", "V", "drawn core"),
     Figure("full_scale", "lsb_weight_error_pct", "LSB cell weight error against the mean MSB unit, worst cell", "%",
            "drawn core"),

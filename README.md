@@ -24,8 +24,10 @@ logic on DVDD (1.08 to 1.32 V, sg13_lv devices and sg13g2 standard cells), from 
 The figures come from `.ci/run` on a clean clone of commit c5d3632 with an empty HOME,
 where all six configurations ended SIGNOFF PASS, with every row met and every planted fault
 caught (9 of 9 in signoff/tarseq.toml, and the layout faults of signoff/msb_sources.toml and
-signoff/msb_switches.toml). The commits after c5d3632 change only this README and the
-documents in doc/. The run uses the kit's PSP models at the three locked corners: tt (3.3 V,
+signoff/msb_switches.toml). The commits after c5d3632 let the layout scripts share the
+array's site and their drawing helpers (every GDS the same, compared shape by shape), bring
+two fault patches to that code, add the bounce to the datasheet's printed figures, and
+update the documents. The run uses the kit's PSP models at the three locked corners: tt (3.3 V,
 27 C), slow_cold (ss, 3.0 V, −40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs
 passives). The five drawn blocks (MSB sources and switches, LSB array, bias, loads) are
 simulated from their extracted layouts (capacitance only) in every bench, with the
@@ -494,7 +496,46 @@ Each ngspice run uses one thread. CI time is kept as a ratio on one machine, bec
 machines here differ by up to two times in speed. Every clean-clone `.ci/run` below ran on
 this 8-core machine with an empty HOME and nothing else loading the machine, and was timed
 with `/usr/bin/time` (user and system time of every process, builds and tests included).
-The final commit, 41f83a2, ran between two runs of 2996017, the commit before the cut.
+With the steering core drawn, the plan holds the whole run within 0.70 of the CPU time of
+2996017, the commit of the review repairs, and within 30 minutes on 8 cores. The measured
+commit, c5d3632, ran just before a run of 2996017 on 22 December.
+
+| Run (start, UTC) | Wall | CPU | signoff/tarseq.toml | signoff/msb_sources.toml | The four new block configurations |
+|---|---|---|---|---|---|
+| c5d3632 (00:35) | 24.6 min | 105.4 CPU-min | 23.0 min, 99.7 CPU-min | 0.5 min, 2.3 CPU-min | 0.7 min, 2.8 CPU-min |
+| 2996017 (01:02) | 34.6 min | 196.4 CPU-min | 33.8 min, 193.2 CPU-min | 0.5 min, 2.8 CPU-min | |
+| Ratio | 0.710 | 0.537 | | | |
+
+The CPU ratio holds its line of 0.70 with room, and the wall time its 30 minutes. The wall
+ratio, 0.710, is above the 0.70 that the budget part kept for itself, which no line of this
+part holds. On a 2-core machine of this
+speed 105.4 CPU-minutes are about 53 minutes on each core, inside CI's 120 minutes. The
+machine's speed moves between runs: 2996017 took 42.1 and 50.7 minutes in two runs the day
+before. An earlier commit of this part, 0d1edb3 (the switch block before its AVSS plates,
+and two faults not yet brought to the drawn blocks), took 26.8 minutes and 114.1 CPU-minutes
+at 23:15.
+
+The command benches print their own simulation CPU time (simulation_cpu_s, ngspice and
+Icarus), summed here over each bench's runs:
+
+| Bench | Runs | 2996017 (01:02) | c5d3632 | 41f83a2 (only the array drawn, 21 December) |
+|---|---|---|---|---|
+| linearity | 30 | 69.2 CPU-min | 20.4 CPU-min | 18.0 CPU-min |
+| function | 3 | 55.8 CPU-min | 24.1 CPU-min | 27.1 CPU-min |
+| model_agreement | 9 | 18.0 CPU-min | 10.0 CPU-min | 9.5 CPU-min |
+| spectrum | 9 | 10.5 CPU-min | 11.4 CPU-min | 10.8 CPU-min |
+| dynamics | 1 | 9.3 CPU-min | 12.1 CPU-min | 10.3 CPU-min |
+| the rest of signoff/tarseq.toml, by difference | | 30.4 CPU-min | 21.7 CPU-min | 21.8 CPU-min |
+
+The linearity and dynamics benches take a little more CPU time with the core drawn. The
+function bench takes less. Its copy of the netlist without idle devices now drops 108
+dummies, against 72 with only the array drawn, and the runs were not compared further. The
+dynamics pilot's estimate of the tone is 62,115 Newton iterations, 5.9 % under its line of
+66,000.
+
+### The sign-off in half the CPU time
+
+The budget part (41f83a2) ran between two runs of 2996017 on 21 December:
 
 | Run (start, UTC) | Wall | CPU | signoff/tarseq.toml | signoff/msb_sources.toml |
 |---|---|---|---|---|
@@ -504,17 +545,11 @@ The final commit, 41f83a2, ran between two runs of 2996017, the commit before th
 | Ratio, 41f83a2 to the run of 2996017 after it | 0.542 | 0.440 | | |
 | Ratio, 41f83a2 to the run of 2996017 before it | 0.450 | 0.384 | | |
 
-Every ratio holds its line, 0.70 of the wall time and 0.50 of the CPU time. The machine's
-speed moved between runs: the two runs of 2996017 differ by 14 % in CPU time, an earlier run
-of it the same day took 42.0 minutes and 220.0 CPU-minutes (ratios 0.543 and 0.461), and the
-dynamics bench's tone, the same deck in every run, took from 442 to 649 s. On a 2-core
-machine of this speed 101.4 CPU-minutes are about 51 minutes on each core, inside CI's 120
-minutes. A clean-clone run of d1df6c7, which changes only documents after 41f83a2, took
-24.4 minutes and 95.6 CPU-minutes at 19:41 and printed the same figures.
+Every ratio held its line, 0.70 of the wall time and 0.50 of the CPU time. An earlier run
+of 2996017 the same day took 42.0 minutes and 220.0 CPU-minutes (ratios 0.543 and 0.461), and
+the dynamics bench's tone, the same deck in every run, took from 442 to 649 s.
 
-The command benches print their own simulation CPU time (simulation_cpu_s, ngspice and
-Icarus), summed here over each bench's runs. The rest of signoff/tarseq.toml is taken by
-difference from the configuration's time.
+Per bench, against the run of 2996017 at 18:52:
 
 | Bench | Runs | 2996017 (18:52) | 41f83a2 | What changed |
 |---|---|---|---|---|
