@@ -143,9 +143,10 @@ The worst DNL rose to 0.590 LSB
 
 Units turned off slower than they turned on
    With the switch block drawn, the model's SFDR at fast_hot fell from 82.2 to
-   73.8 dBc at worst, its largest spur the second harmonic, because the units'
-   fitted off time constant grew 6 % above the on one (0.384 against 0.363 ns
-   at fast_hot, where only the array drawn gave 0.347 for both). At first the
+   73.8 dBc at worst in the clean-clone run of 0d1edb3, its largest spur the
+   second harmonic, because the units' fitted off time constant grew 6 % above
+   the on one (0.384 against 0.363 ns at fast_hot, where only the array drawn
+   gave 0.347 for both). At first the
    OUTN bus carried 19 fF more than OUTP, most of it from the AVSS shields and
    strap under it. The AVSS strap now runs right of the OUTN bus and an AVSS
    plate lies under each bus, so both outputs carry 83.5 fF, and the SWP wires
@@ -159,12 +160,13 @@ Units turned off slower than they turned on
    each tile, where the SWP head has no counterpart (SWN couples 7.6 fF to the
    T nodes and 3.7 fF to the drains, SWP 1.8 and 0.1 fF). A tile whose two gate
    heads mirror each other about the cascode would remove it. That was not
-   drawn here, and the SFDR row keeps 12 dB of margin.
+   drawn here. In the run of c5d3632 the time constants at fast_hot are 0.365
+   and 0.386 ns and the SFDR is 74.6 dBc at worst, 12.6 dB inside its row.
 
 Carry glitches doubled with the LSB array drawn
    With every block drawn, the glitch of the 511 to 512 carry came to 2.49
    LSB·ns against 1.16 with only the array drawn, and the residual spur of the
-   dynamics bench's tone rose from −84.05 to −77.99 dBc (limit −62). Step runs
+   dynamics bench's tone rose from −84.05 to −77.98 dBc (limit −62). Step runs
    on one gate drive, with one block at a time put back as its schematic, put
    it on the LSB array: with its schematic the carries' glitches fall to 0.99
    and −1.10 LSB·ns, while the switch schematic leaves them at 2.33 and −2.38.

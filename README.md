@@ -27,7 +27,9 @@ caught (9 of 9 in signoff/tarseq.toml, and the layout faults of signoff/msb_sour
 signoff/msb_switches.toml). The commits after c5d3632 let the layout scripts share the
 array's site and their drawing helpers (every GDS the same, compared shape by shape), bring
 two fault patches to that code, add the bounce to the datasheet's printed figures, and
-update the documents. The run uses the kit's PSP models at the three locked corners: tt (3.3 V,
+update the documents. A clean-clone run of 1a1a517, the last of them to change more than
+documents, was green at 01:39 UTC on 22 December (25.8 minutes, 108.5 CPU-minutes), with
+every row figure and every printed figure of the benches compared the same. The run uses the kit's PSP models at the three locked corners: tt (3.3 V,
 27 C), slow_cold (ss, 3.0 V, −40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs
 passives). The five drawn blocks (MSB sources and switches, LSB array, bias, loads) are
 simulated from their extracted layouts (capacitance only) in every bench, with the
@@ -214,10 +216,10 @@ were kicked by the gate wires in the first drawing (design notes). The AVSS plat
 both buses and the AVSS rail beside them, so OUTP and OUTN each carry 83.5 fF of the block's
 wiring. The tile's SWN head still sits beside the T and D strips where the SWP head has no
 counterpart, and the units turn off 12 ps slower than they turn on (time constants at tt),
-which sets the model's SFDR. tests/test_switch_layout.py
-checks the pin order, the pitch and the abutment with the array. A planted layout fault, the
-OUTN stack of unit 31 one TopVia1 short of its bus (tests/faults/layout_switch_output.patch),
-is caught by LVS in signoff/msb_switches.toml.
+which sets the model's SFDR. tests/test_switch_layout.py checks the pin order, the pitch and
+the abutment with the array. A planted layout fault, the OUTN stack of unit 31 one TopVia1
+short of its bus (tests/faults/layout_switch_output.patch), is caught by LVS in
+signoff/msb_switches.toml.
 
 ![Drawn switch block](doc/tarseq_msb_switches.png)
 
