@@ -134,7 +134,7 @@ def draw(path):
         gx, gy = gate_head(x, y, cell)
         drop(gx, gy, gate, width=260)
 
-    site = array.Site(pya, top, quarter, layer, box, via)
+    site = array.Site(canvas, quarter)
     source, drain = site.source, site.drain
     middle, bar_y = site.middle, site.bar_y
     iref_bar = GRID_X - array.VBN_BAR[1]

@@ -125,8 +125,9 @@ class Site:
     strap and stack up to TopMetal1, and the gate head with its contacts and Metal1 bar. The bias draws its
     replica on the same site."""
 
-    def __init__(self, pya, top, quarter, layer, box, via):
-        self.pya, self.top, self.quarter, self.box, self.via = pya, top, quarter, box, via
+    def __init__(self, canvas, quarter):
+        self.pya, self.top, self.quarter, self.box, self.via = canvas.pya, canvas.top, quarter, canvas.box, canvas.via
+        layer = canvas.layer
 
         # Quarter geometry as the PCell draws it, Activ from (0, 0)
         self.active = quarter.bbox_per_layer(layer["Activ"])
@@ -196,9 +197,9 @@ def draw(path):
     quarter = layout.create_cell("nmosHV", "SG13_dev", {
         "w": f"{QUARTER_W}u", "l": f"{QUARTER_L}u", "ng": 1, "model": "sg13_hv_nmos"})
     canvas = Canvas(pya, layout, top)
-    layer, box, via, pin = canvas.layer, canvas.box, canvas.via, canvas.pin
+    box, via, pin = canvas.box, canvas.via, canvas.pin
 
-    site = Site(pya, top, quarter, layer, box, via)
+    site = Site(canvas, quarter)
     source, drain = site.source, site.drain
     pitch = site_pitch()
     middle, bar_y = site.middle, site.bar_y
